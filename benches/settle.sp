@@ -1,0 +1,66 @@
+loicds settling of full-scale output steps of both signs
+.include circuits/core.spice
+.include circuits/loicds.spice
+.include benches/fixture.spice
+.include benches/static_controls.spice
+.param gain_fixture_on=0
+.include benches/ota_gain.spice
+.csparam vdd_value={vdd}
+
+.param trst=600n ramp=200n
+.param mid={vdd/2} high={vdd/2+0.2} low={vdd/2-0.2}
+
+* 0 to +fs for sample 10, back to 0 for sample 15, 0 to -fs for sample 18; each step lands during phase 1
+vinp sinp 0 pwl(0 {mid} 4.55u {mid} 4.555u {high} 7.05u {high} 7.055u {mid} 8.55u {mid} 8.555u {low})
+vinn sinn 0 pwl(0 {mid} 4.55u {mid} 4.555u {low} 7.05u {low} 7.055u {mid} 8.55u {mid} 8.555u {high})
+
+.save v(outp) v(outn) v(goutp) v(goutn) v(gxp) v(gxn)
+.tran 1n 11.1u 4.4u
+
+.control
+run
+let vout_diff = v(outp) - v(outn)
+meas tran s9 find vout_diff at=4.499u
+meas tran s10 find vout_diff at=4.999u
+meas tran s14 find vout_diff at=6.999u
+meas tran s17 find vout_diff at=8.499u
+meas tran s18 find vout_diff at=8.999u
+meas tran s22 find vout_diff at=10.999u
+let before = vector(2)
+let after = vector(2)
+let settled = vector(2)
+let before[0] = s9
+let after[0] = s10
+let settled[0] = s14
+let before[1] = s17
+let after[1] = s18
+let settled[1] = s22
+setplot new
+let index = vector(2)
+let before = tran1.before
+let after = tran1.after
+let settled = tran1.settled
+wrdata settle.dat before after settled
+
+* finite-gain term of the first sample, 5.4 x step / a, from the ota gain at both ends of the
+* swing; the stage is unpowered in this operating point, because its supplies ramp from zero
+let gain_supply = vdd_value
+let gain_cm = vdd_value / 2
+alter @vgavdd[dc] = $&gain_supply
+alter @vgcm[dc] = $&gain_cm
+alter @igbias[dc] = 10u
+alter @vgtarget[dc] = -1.6
+ac lin 1 1 1
+let gain_low = abs((v(goutp) - v(goutn))/(v(gxp) - v(gxn)))
+alter @vgtarget[dc] = 1.6
+ac lin 1 1 1
+let gain_high = abs((v(goutp) - v(goutn))/(v(gxp) - v(gxn)))
+let gain_min = ac1.gain_low
+if gain_high < gain_min
+  let gain_min = gain_high
+end
+let predicted_pct = 100 * 5.4 / gain_min
+let ota_gain_db = db(gain_min)
+print predicted_pct ota_gain_db
+.endc
+.end

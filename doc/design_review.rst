@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the
+plan. Each finding below gives the failing case, its severity, the fix taken and the bench, test
+or run that covers it. A second review of the plan added cases S1 to S4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - X has no DC path and C3 restores its common mode with an 11-cycle time constant, so the
+       input pair stays cut off for microseconds after power-up.
+     - serious
+     - The clock generator holds phases 1a and 2a on together while RST_N is low and for four
+       cycles after it rises, which ties X to VCM through the C3 plate switches.
+     - ``startup`` bench, X started at either rail with RST_N low through the supply ramp:
+       2.5 us at tt and ss_hot on the schematic; ff_cold and ss_cold are open (pending).
+       ``clocks`` bench checks the release (``hold_ok``).
+   * - R2
+     - A net X-to-output coupling of 0.5 fF and a gain of 85 dB leave 0.08% on the first sample
+       after a full-scale step.
+     - serious
+     - Settling split into 0.017% for gain (90 dB across the swing), 0.010% for coupling and
+       0.015% for dynamic settling.
+     - ``settle`` bench at every corner, and the OTA gain at the ends of the swing from the
+       ``stability`` bench, which gives the finite-gain term (125.8 dB at tt is 2.8e-4 %). The
+       settle deck's own readout of that term does not work yet. The net coupling from the
+       extracted core is not measured because the core is not drawn.
+   * - R3
+     - Settled DC inputs hide a low OTA gain and the coupling.
+     - moderate
+     - The gain bench adds inputs that alternate between +FS and -FS and reports the worse slope.
+     - ``gain`` bench.
+   * - R4
+     - A static trim plate injects nothing into a sample.
+     - serious
+     - Each plate rests through phase 1 and steps only while phase 1 is low.
+     - ``trim`` bench prints the offset change of one code step (``step_mv``).
+   * - R5
+     - Output headroom was budgeted at the cold corner, where saturation voltages are smallest.
+     - serious
+     - Output stacks budgeted at ss_hot and the input common mode at ss_cold, 0.2 V of margin
+       each.
+     - ``stability`` bench prints the OTA gain at both ends of the swing at every corner;
+       ``gain`` and ``settle`` run at ss_hot.
+   * - R6
+     - The strobe and a code change share the CLK rising edge, so the decision read is stale
+       and a code can move the array just before the ADC samples.
+     - moderate
+     - CMP_OUT is captured on the falling edge, TRIM, POL and CMP_EN pass through latches
+       transparent only in phase 1.
+     - ``trim`` bench (whole run in d_cosim) and ``drift`` bench (TRIM_LOAD edge). The logic
+       bench around the model is not built yet.
+   * - R7
+     - Four corners of every bench, ten trim samples and the faults need about 420 CPU minutes.
+     - serious
+     - Benches kept short, the drift bench loads a code instead of searching.
+     - The CPU minutes of the last whole run are in the README's table of results.
+   * - R8
+     - 40 V/us per side into 6.6 pF needs an OTA of 1.06 mA.
+     - moderate
+     - 25 V/us per side, its 32 ns counted inside phase 2.
+     - ``settle`` bench.
+   * - R9
+     - The noise estimate summed kT/C of C3 and of the trim units, which reach a sample only
+       through 1/A, and missed the 1a switch.
+     - moderate
+     - The estimate takes the charge frozen on X when 1a opens (.noise of the phase-1 network),
+       the output noise that the ADC samples (.noise of the phase-2 network) and kT of the 1a
+       switch on C3 in series with X.
+     - ``noise`` bench, and the test that recovers kT/C of a switch on 1 pF within 10%.
+   * - S1
+     - No run combines 3.6 V analog with 1.08 V logic, where the hv pull-down of a level
+       shifter has the least drive against its PMOS.
+     - serious
+     - The level shifter is sized for the crossing. The project's configuration holds rows for
+       the phase timing at 3.6 V with 1.08 V and 3.0 V with 1.32 V, slow and fast, at -40 C and
+       105 C.
+     - ``clocks`` bench, rows ``clock_*_high_low`` and ``clock_*_low_high``.
+   * - S2
+     - Plates that step +0.5 V or -0.5 V by their bit double every trim step, so the search
+       moves in 1 mV steps and can leave 0.5 mV.
+     - serious
+     - A plate moves only when its bit is set, and the sign bit's plate moves the other way.
+       Unit plates step 0.25 V on each side in opposite directions, so one unit is 0.25 mV at
+       the input.
+     - ``trim`` bench (``step_mv``, expected 0.25 mV).
+   * - S3
+     - A trim started just after reset is judged while X is still tied to VCM and the OTA is
+       open loop, and a wrong code is stored.
+     - serious
+     - The controller holds a TRIM_START pending until eight cycles after reset, past the
+       four-cycle hold and the settling after it.
+     - ``trim`` bench asserts TRIM_START before the controller is ready. A test of a start
+       together with reset release belongs to the logic bench, which is not built yet.
+   * - S4
+     - A TRIM_START held high past TRIM_DONE restarts the search while the tester reads the code.
+     - moderate
+     - A run starts only on a synchronised rising edge of TRIM_START, and TRIM_DONE and
+       TRIM_CODE hold until the next accepted start or load.
+     - ``trim`` bench holds TRIM_START high to its end. The logic bench is not built yet.

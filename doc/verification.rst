@@ -1,0 +1,116 @@
+Verification
+============
+
+Every bench is a plain ngspice deck in ``benches/`` (the noise estimate is a Tcl command bench),
+run by ``signoff`` at the corners of ``signoff/loicds.limits.toml``. The whole stage is simulated
+with every analog block in transistors: bias, OTA, CMFB, CDS network, trim array, clock
+generator, level shifters and comparator. The trim controller runs in Icarus inside ngspice
+through d_cosim in the trim and drift benches. Nothing is drawn yet, so every figure comes from
+the schematic.
+
+Test fixture
+------------
+
+``benches/fixture.spice`` is shared by the whole-stage benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Model
+   * - AVDD, DVDD
+     - ramp from zero over 200 ns through 0.5 ohm, with 10 nF of board decoupling
+   * - VCM
+     - AVDD/2 through 20 ohm
+   * - IBIAS
+     - 10 uA into the pin with 100 Mohm in parallel
+   * - CLK
+     - 2 MHz, 1 ns edges, through 200 ohm
+   * - RST_N, TRIM and control pins
+     - through 1 kohm; the controller's outputs through 1 kohm behind 0.5 ns bridges
+   * - INP, INN
+     - through 100 ohm
+   * - ADC load
+     - 4 pF cap_cmim per side behind an hv transmission gate, closed from 20 ns after CLK falls
+       to 0.5 ns after it rises
+
+The supplies ramp from zero in every bench because the operating point of the whole stage does
+not converge: the latches have several solutions and the X nodes have no DC path. The start-up
+hold of the clock generator then ties X to VCM, as it does on silicon.
+
+Figures are read from the stage outputs 1 ns before CLK rises, at the end of phase 2. The
+function bench drives a staircase that follows a full-scale sine and is held through each phase
+2, as a tester's DAC gives it, so the closed loop's tracking delay of a moving input does not
+enter the figure.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Stimulus
+     - Figures
+   * - function
+     - 16 held levels of a full-scale sine
+     - ``error_pct_fs``, the worst deviation from 4 x input after the mean offset is removed
+   * - gain
+     - +FS and -FS settled, then alternating every sample
+     - ``error_pct``, the worst slope against 4
+   * - settle
+     - 0 to +FS and 0 to -FS steps landing in phase 1
+     - ``error_pct``, the first sample against the sample four cycles later, and
+       ``predicted_pct``, meant as the finite-gain term 5.4/A from the OTA gain at the ends of
+       the swing. Its AC readout in this deck does not work yet (it prints 1.6e4 % at ss_hot,
+       a gain of about 0.03), so the term is taken from the stability bench's
+       ``gain_low_db`` and ``gain_high_db`` until it is mended
+   * - noise
+     - .noise of the phase-1 and phase-2 networks at 105 C
+     - ``input_uvrms`` and its terms
+   * - trim
+     - inputs at VCM, code +1 loaded, a whole run of the controller
+     - ``offset_mv`` after the run, ``untrimmed_mv`` at code 0, ``step_mv`` of one code,
+       ``code``
+   * - drift
+     - code +1 loaded through TRIM_LOAD, at -40, 27 and 105 C
+     - ``drift_uv_per_k``
+   * - stability
+     - loop-gain probes in both phases, the CMFB loop and each booster loop
+     - ``ota_pm_deg``, ``cmfb_pm_deg``, OTA gain at the ends of the swing
+   * - startup
+     - supplies from zero with RST_N low, X started at either rail
+     - ``settle_us``, time after RST_N rises until the outputs are within 1 mV and X within
+       5 mV of their final values
+   * - power
+     - full-scale input alternating every sample
+     - ``supply_ma``, mean AVDD plus DVDD current over four cycles
+   * - clocks
+     - clock generator and level shifters with switch-gate loads
+     - gap, advance, edge and strobe lead at the switch gates, at the supply crossings
+
+Noise estimate
+--------------
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise
+figure is an estimate. ``scripts/noise.tcl`` holds the core in each phase with static switch
+levels and integrates .noise from 1 kHz to 1 GHz.
+
+- Phase 1: the charge that C1 and C2 hold against X when 1a opens, referred to the input
+  through C1. It takes in the C1 and C2 switches and the OTA noise through the C3 loop.
+- Phase 2: the output noise that the ADC samples, divided by the gain. It takes in the input
+  switch, the C2 switch and the OTA.
+- Hold switch: kT of C3's 1a switch on C3 in series with C1 + C2, referred through C1.
+
+The terms are summed as powers. Low-frequency OTA noise that CDS cancels is counted in both
+phases, so the estimate errs high. The unit capacitance is simulated at the corner and the unit
+counts are read from the netlist.
+
+Simulator tolerance
+-------------------
+
+Transient benches run with ``method=gear reltol=1e-3``. At the typical corner the 16 function
+samples at this tolerance agree with a run at ``reltol=1e-4`` within 2 uV (the largest output
+was 1.6 V), and the tighter tolerance takes about twice the CPU time. The stability and noise
+benches set ``reltol=1e-4`` in their own decks, because at 1e-3 ngspice accepted a false
+operating point of the phase-2 network at ss_cold.

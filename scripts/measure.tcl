@@ -1,0 +1,249 @@
+namespace eval measure {
+    namespace export *
+}
+
+# reading ngspice wrdata files
+
+# Returns the columns of a whitespace table as lists. Every row must hold the
+# same count of numbers, and an empty or unreadable file is an error.
+proc measure::read_columns {path {expected 0}} {
+    if {![file readable $path]} {
+        error "measure: no data file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set columns {}
+    set width 0
+    set row 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] in {# *}} {
+            continue
+        }
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {$width == 0} {
+            set width [llength $fields]
+            for {set i 0} {$i < $width} {incr i} {
+                lappend columns {}
+            }
+        } elseif {[llength $fields] != $width} {
+            error "measure: row $row of $path has [llength $fields] fields, expected $width"
+        }
+        set i 0
+        foreach field $fields {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field] || [string match -nocase *inf* $field]} {
+                error "measure: row $row of $path holds '$field', which is not a number"
+            }
+            lset columns $i [concat [lindex $columns $i] [list [expr {double($field)}]]]
+            incr i
+        }
+    }
+    if {$row == 0} {
+        error "measure: $path holds no data"
+    }
+    if {$expected > 0 && $width != $expected} {
+        error "measure: $path has $width columns, expected $expected"
+    }
+    return $columns
+}
+
+proc measure::mean {values} {
+    if {[llength $values] == 0} {
+        error "measure: mean of nothing"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+proc measure::max_abs {values} {
+    if {[llength $values] == 0} {
+        error "measure: maximum of nothing"
+    }
+    set worst 0.0
+    foreach value $values {
+        set worst [expr {max($worst, abs($value))}]
+    }
+    return $worst
+}
+
+# transfer against an ideal gain
+
+# Largest deviation of the outputs from gain x input after the mean offset is
+# removed, in % of the full scale.
+proc measure::fit_error_pct {inputs outputs gain full_scale} {
+    if {[llength $inputs] != [llength $outputs] || [llength $inputs] < 2} {
+        error "measure: fit needs two or more pairs of equal count"
+    }
+    set errors {}
+    foreach input $inputs output $outputs {
+        lappend errors [expr {$output - $gain * $input}]
+    }
+    set offset [mean $errors]
+    set residuals {}
+    foreach error_value $errors {
+        lappend residuals [expr {$error_value - $offset}]
+    }
+    return [expr {100.0 * [max_abs $residuals] / $full_scale}]
+}
+
+# Gain error in % from pairs of (input step, output step), the worst of all.
+proc measure::slope_error_pct {input_steps output_steps gain} {
+    if {[llength $input_steps] != [llength $output_steps] || [llength $input_steps] == 0} {
+        error "measure: slope needs input and output steps of equal count"
+    }
+    set errors {}
+    foreach input_step $input_steps output_step $output_steps {
+        if {abs($input_step) < 1e-9} {
+            error "measure: input step of zero"
+        }
+        lappend errors [expr {100.0 * ($output_step / ($gain * $input_step) - 1.0)}]
+    }
+    return [max_abs $errors]
+}
+
+# settling
+
+# Error of each step at the end of its phase against its settled value, in %
+# of the step, the worst of all.
+proc measure::settle_error_pct {starts ends finals} {
+    if {[llength $starts] != [llength $ends] || [llength $starts] != [llength $finals] || [llength $starts] == 0} {
+        error "measure: settling needs starts, ends and finals of equal count"
+    }
+    set errors {}
+    foreach start $starts end $ends final $finals {
+        set step [expr {$final - $start}]
+        if {abs($step) < 1e-6} {
+            error "measure: step of zero"
+        }
+        lappend errors [expr {100.0 * ($end - $final) / $step}]
+    }
+    return [max_abs $errors]
+}
+
+# loop gain
+
+# Phase margin in degrees of a loop gain T given as frequency, real and
+# imaginary parts, with the closed loop 1 / (1 + T). Returns the margin at the
+# first fall of |T| through 1 and the frequency of that crossing.
+proc measure::phase_margin {frequencies reals imaginaries} {
+    set count [llength $frequencies]
+    if {$count < 2 || [llength $reals] != $count || [llength $imaginaries] != $count} {
+        error "measure: loop gain needs frequency, real and imaginary columns of equal count"
+    }
+    set pi [expr {acos(-1.0)}]
+    set previous_magnitude {}
+    set previous_phase {}
+    set unwrapped_previous {}
+    set offset 0.0
+    set index 0
+    foreach frequency $frequencies real $reals imaginary $imaginaries {
+        set magnitude [expr {hypot($real, $imaginary)}]
+        set phase [expr {atan2($imaginary, $real) * 180.0 / $pi + $offset}]
+        if {$unwrapped_previous ne ""} {
+            while {$phase - $unwrapped_previous > 180.0} {
+                set phase [expr {$phase - 360.0}]
+                set offset [expr {$offset - 360.0}]
+            }
+            while {$phase - $unwrapped_previous < -180.0} {
+                set phase [expr {$phase + 360.0}]
+                set offset [expr {$offset + 360.0}]
+            }
+        }
+        if {$index == 0 && $magnitude <= 1.0} {
+            error "measure: loop gain starts at or below 1, no crossing to judge"
+        }
+        if {$previous_magnitude ne "" && $previous_magnitude > 1.0 && $magnitude <= 1.0} {
+            set weight [expr {log($previous_magnitude) / (log($previous_magnitude) - log($magnitude))}]
+            set crossing_phase [expr {$unwrapped_previous + $weight * ($phase - $unwrapped_previous)}]
+            set crossing [expr {exp(log($previous_frequency) + $weight * (log($frequency) - log($previous_frequency)))}]
+            # a dc phase of 0 (positive T) is the reference for negative feedback
+            set margin [expr {180.0 + $crossing_phase}]
+            while {$margin > 180.0} {
+                set margin [expr {$margin - 360.0}]
+            }
+            return [list $margin $crossing]
+        }
+        set previous_magnitude $magnitude
+        set previous_frequency $frequency
+        set unwrapped_previous $phase
+        incr index
+    }
+    error "measure: loop gain never falls through 1"
+}
+
+# noise
+
+# Integral of a noise density (V/rtHz) over frequency by the trapezoid rule on
+# the power, returned in V rms.
+proc measure::integrate_noise {frequencies densities} {
+    set count [llength $frequencies]
+    if {$count < 2 || [llength $densities] != $count} {
+        error "measure: noise needs frequency and density columns of equal count"
+    }
+    set total 0.0
+    set previous_frequency {}
+    foreach frequency $frequencies density $densities {
+        if {$density < 0} {
+            error "measure: negative noise density at $frequency Hz"
+        }
+        set power [expr {$density * $density}]
+        if {$previous_frequency ne ""} {
+            if {$frequency <= $previous_frequency} {
+                error "measure: frequencies must rise"
+            }
+            set total [expr {$total + 0.5 * ($power + $previous_power) * ($frequency - $previous_frequency)}]
+        }
+        set previous_frequency $frequency
+        set previous_power $power
+    }
+    return [expr {sqrt($total)}]
+}
+
+# Charge noise kT C frozen on a node, referred to an input through the
+# sampling capacitance, in V rms.
+proc measure::ktc_referred {temperature_c capacitance reference} {
+    if {$capacitance <= 0 || $reference <= 0} {
+        error "measure: capacitances must be positive"
+    }
+    set boltzmann 1.380649e-23
+    set kelvin [expr {$temperature_c + 273.15}]
+    return [expr {sqrt($boltzmann * $kelvin * $capacitance) / $reference}]
+}
+
+proc measure::root_sum_square {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+# Time of the first sample after which every sample stays within the tolerance
+# of the last one. The last three samples must agree, or the run is too short
+# to tell.
+proc measure::settle_time {times values tolerance} {
+    set count [llength $times]
+    if {$count < 3 || [llength $values] != $count} {
+        error "measure: settling time needs three or more samples of equal count"
+    }
+    set final [lindex $values end]
+    foreach value [lrange $values end-2 end] {
+        if {abs($value - $final) > $tolerance} {
+            error "measure: not settled by the last sample"
+        }
+    }
+    set settled [lindex $times end]
+    for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
+        if {abs([lindex $values $index] - $final) > $tolerance} {
+            break
+        }
+        set settled [lindex $times $index]
+    }
+    return $settled
+}

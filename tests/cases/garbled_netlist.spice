@@ -1,0 +1,3 @@
+.subckt cds in out
+this line is not spice
+.ends
