@@ -82,3 +82,16 @@ a load of code +1 never reached the array. The bridge from the analog CLK to the
 logic had separate low and high thresholds, so each edge passed through the unknown state, and
 0 to x to 1 is two rising edges in Verilog. The bridge now has one threshold at half of DVDD,
 and the controller alone in d_cosim follows the same cycle count as in Icarus.
+
+Phase-2 noise read without the ADC load
+---------------------------------------
+
+The first noise estimate read 108.8 uV at ss_hot and ss_cold (limit 100 uV), with 93.6 uV from
+phase 2 against the plan's 29 uV. Its phase-2 deck took the noise across the open outputs, so the
+OTA's white noise was integrated up to the bandwidth of an almost unloaded output (about 100
+MHz), while in the stage the ADC samples it across its 4 pF behind the hv switch, which narrows
+the band. The phase-2 deck now carries the fixture's ADC switch and 4 pF per side and reads the
+noise across the ADC capacitors; it still counts the ADC switch's own noise and the OTA's 1/f
+noise from 1 kHz, which the correlated double sampling partly removes, so it errs high. With the
+same circuit the estimate is 73.7 uV at ss_hot and ss_cold, 74.7 uV at tt and 77.5 uV at
+ff_cold (schematic, `signoff sim signoff/loicds.toml noise` at each corner).

@@ -2,8 +2,10 @@
 #
 # phase 1: the charge frozen on x when 1a opens, as .noise of the charge that c1 and c2 hold
 # against x, which takes in the c1 and c2 switches and the ota noise through the c3 loop
-# phase 2: the output noise that the adc samples, as .noise of the output with c2 in the loop,
-# which takes in the input switch and the ota
+# phase 2: the output noise that the adc samples, as .noise across the adc's 4 pF behind its hv
+# switch, the same load as the benches' fixture, with c2 in the loop; it takes in the input
+# switch and the ota, band-limited by the load that the ota drives in phase 2. the adc switch's
+# own noise is counted too, which errs high
 # hold switch: kT of c3's 1a switch on c3 in series with the rest of x, as the plan counts it
 # every term is differential and referred to the input through c1
 
@@ -160,7 +162,15 @@ append charge " - $c1 * (v(xcore.xcds.xside_p.c1b) - v(xcore.xcds.xside_n.c1b))"
 append charge " - $c2 * (v(xcore.xcds.xside_p.c2b) - v(xcore.xcds.xside_n.c2b))) / $c1"
 
 run_ngspice [phase_deck "phase1 noise" 1 "v(charge)" $charge] phase1
-run_ngspice [phase_deck "phase2 noise" 0 "v(outp,outn)" ""] phase2
+# the adc of the fixture: hv switch closed in phase 2 and a 4 pF mim per side
+set adc [join [list \
+    "xadc_pn outp p2 adcp avss sg13_hv_nmos w=10u l=0.45u ng=2" \
+    "xadc_pp outp p2b adcp avdd sg13_hv_pmos w=20u l=0.4u ng=4" \
+    "xadc_nn outn p2 adcn avss sg13_hv_nmos w=10u l=0.45u ng=2" \
+    "xadc_np outn p2b adcn avdd sg13_hv_pmos w=20u l=0.4u ng=4" \
+    "xadc_cp adcp avss cap_cmim w=51.5u l=51.5u" \
+    "xadc_cn adcn avss cap_cmim w=51.5u l=51.5u"] \n]
+run_ngspice [phase_deck "phase2 noise" 0 "v(adcp,adcn)" $adc] phase2
 
 proc integrated {name} {
     lassign [measure::read_columns [file join $::folder $name.dat] 2] frequencies densities
