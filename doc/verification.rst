@@ -98,8 +98,9 @@ levels and integrates .noise from 1 kHz to 1 GHz.
 
 - Phase 1: the charge that C1 and C2 hold against X when 1a opens, referred to the input
   through C1. It takes in the C1 and C2 switches and the OTA noise through the C3 loop.
-- Phase 2: the output noise that the ADC samples, divided by the gain. It takes in the input
-  switch, the C2 switch and the OTA.
+- Phase 2: the output noise that the ADC samples, read across the ADC's 4 pF behind its hv
+  switch (the fixture's load), divided by the gain. It takes in the input switch, the C2 switch
+  and the OTA, band-limited by the load it drives, and the ADC switch's own noise as well.
 - Hold switch: kT of C3's 1a switch on C3 in series with C1 + C2, referred through C1.
 
 The terms are summed as powers. Low-frequency OTA noise that CDS cancels is counted in both
