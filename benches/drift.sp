@@ -6,8 +6,8 @@ loicds offset drift at a code loaded through trim_load
 
 * code +1 loaded through trim_load from 3.5 us and sampled at 4 us, at -40, 27 and 105 C
 .param trst=300n ramp=200n
-vinp sinp 0 {vdd/2}
-vinn sinn 0 {vdd/2}
+vinp sinp 0 pwl(0 0 {ramp} {vdd/2})
+vinn sinn 0 pwl(0 0 {ramp} {vdd/2})
 vstart trim_start_source 0 0
 vload trim_load_source 0 pwl(0 0 2.05u 0 2.051u {vdd_logic})
 vtrim_in trim_in_source 0 {vdd_logic}

@@ -1,5 +1,6 @@
 * common test fixture of the whole stage
-* the bench defines sinp, sinn (input sources), the trim, pol and cmp_en drives, trst and ramp
+* the bench defines sinp, sinn (input sources, which start at 0 and follow the supply ramp, as
+* a tester powered from the same rails does), the trim, pol and cmp_en drives, trst and ramp
 
 .param period=500n edge=1n
 
@@ -18,8 +19,8 @@ vdvss dvss 0 0
 vvcm vcm_source 0 pwl(0 {ramp > 0 ? 0 : vdd/2} {ramp + 1p} {vdd/2})
 rvcm vcm_source vcm 20
 
-* bias current into the pin
-ibias avdd ibias_pin 10u
+* bias current into the pin, from a reference that powers up with the supply
+ibias avdd ibias_pin pwl(0 0 {ramp} 10u)
 ribias avdd ibias_pin 100meg
 
 * clock, phase 1 while high

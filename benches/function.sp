@@ -13,7 +13,7 @@ loicds function, 16 samples of a slow full-scale sine
 .func level(k) {0.2*sin(3.14159265358979*(k/15 - 0.5))}
 .func change(k) {first_change + k*period}
 .param first_change={first_time - period + 50n}
-vinp sinp 0 pwl(0 {vdd/2+level(0)}
+vinp sinp 0 pwl(0 0 {ramp} {vdd/2+level(0)}
 + {change(1)} {vdd/2+level(0)} {change(1)+5n} {vdd/2+level(1)}
 + {change(2)} {vdd/2+level(1)} {change(2)+5n} {vdd/2+level(2)}
 + {change(3)} {vdd/2+level(2)} {change(3)+5n} {vdd/2+level(3)}
@@ -29,7 +29,7 @@ vinp sinp 0 pwl(0 {vdd/2+level(0)}
 + {change(13)} {vdd/2+level(12)} {change(13)+5n} {vdd/2+level(13)}
 + {change(14)} {vdd/2+level(13)} {change(14)+5n} {vdd/2+level(14)}
 + {change(15)} {vdd/2+level(14)} {change(15)+5n} {vdd/2+level(15)})
-vinn sinn 0 pwl(0 {vdd/2-level(0)}
+vinn sinn 0 pwl(0 0 {ramp} {vdd/2-level(0)}
 + {change(1)} {vdd/2-level(0)} {change(1)+5n} {vdd/2-level(1)}
 + {change(2)} {vdd/2-level(1)} {change(2)+5n} {vdd/2-level(2)}
 + {change(3)} {vdd/2-level(2)} {change(3)+5n} {vdd/2-level(3)}

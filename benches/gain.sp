@@ -8,9 +8,9 @@ loicds gain, settled and alternating full-scale inputs
 .param high={vdd/2+0.2} low={vdd/2-0.2}
 
 * +fs settled through sample 9, -fs settled through sample 12, then alternating from sample 13
-vinp sinp 0 pwl(0 {high} 4.55u {high} 4.555u {low} 6.05u {low} 6.055u {high} 6.55u {high} 6.555u {low}
+vinp sinp 0 pwl(0 0 {ramp} {high} 4.55u {high} 4.555u {low} 6.05u {low} 6.055u {high} 6.55u {high} 6.555u {low}
 + 7.05u {low} 7.055u {high} 7.55u {high} 7.555u {low})
-vinn sinn 0 pwl(0 {low} 4.55u {low} 4.555u {high} 6.05u {high} 6.055u {low} 6.55u {low} 6.555u {high}
+vinn sinn 0 pwl(0 0 {ramp} {low} 4.55u {low} 4.555u {high} 6.05u {high} 6.055u {low} 6.55u {low} 6.555u {high}
 + 7.05u {high} 7.055u {low} 7.55u {low} 7.555u {high})
 
 .save v(outp) v(outn)

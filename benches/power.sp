@@ -8,8 +8,8 @@ loicds supply current in operation
 .param high={vdd/2+0.2} low={vdd/2-0.2}
 
 * full-scale input alternating every sample, the heaviest load on the outputs
-vinp sinp 0 pulse({high} {low} 50n 5n 5n 495n 1u)
-vinn sinn 0 pulse({low} {high} 50n 5n 5n 495n 1u)
+vinp sinp 0 pwl(0 0 {ramp} {high} 550n {high} 555n {low} 1050n {low} 1055n {high} 1550n {high}) r=550n
+vinn sinn 0 pwl(0 0 {ramp} {low} 550n {low} 555n {high} 1050n {high} 1055n {low} 1550n {low}) r=550n
 
 .save i(vavdd) i(vdvdd)
 .tran 1n 5u 3u

@@ -11,8 +11,8 @@ loicds settling of full-scale output steps of both signs
 .param mid={vdd/2} high={vdd/2+0.2} low={vdd/2-0.2}
 
 * 0 to +fs for sample 10, back to 0 for sample 15, 0 to -fs for sample 18; each step lands during phase 1
-vinp sinp 0 pwl(0 {mid} 4.55u {mid} 4.555u {high} 7.05u {high} 7.055u {mid} 8.55u {mid} 8.555u {low})
-vinn sinn 0 pwl(0 {mid} 4.55u {mid} 4.555u {low} 7.05u {low} 7.055u {mid} 8.55u {mid} 8.555u {high})
+vinp sinp 0 pwl(0 0 {ramp} {mid} 4.55u {mid} 4.555u {high} 7.05u {high} 7.055u {mid} 8.55u {mid} 8.555u {low})
+vinn sinn 0 pwl(0 0 {ramp} {mid} 4.55u {mid} 4.555u {low} 7.05u {low} 7.055u {mid} 8.55u {mid} 8.555u {high})
 
 .save v(outp) v(outn) v(goutp) v(goutn) v(gxp) v(gxn)
 .tran 1n 11.1u 4.4u

@@ -9,8 +9,8 @@ loicds start-up from zero supplies with x at either rail
 .csparam reset_time={trst}
 .csparam vdd_value={vdd}
 
-vinp sinp 0 {vdd/2+0.05}
-vinn sinn 0 {vdd/2-0.05}
+vinp sinp 0 pwl(0 0 {ramp} {vdd/2+0.05})
+vinn sinn 0 pwl(0 0 {ramp} {vdd/2-0.05})
 
 .ic v(xdut.xcore.xp)={xstart} v(xdut.xcore.xn)={xstart}
 .save v(adcp) v(adcn) v(xdut.xcore.xp) v(xdut.xcore.xn)

@@ -9,8 +9,8 @@ loicds trim run of the controller with the inputs at vcm
 * waits pending until 5.5 us and runs once
 .param trst=300n ramp=200n
 .csparam half_logic={vdd_logic/2}
-vinp sinp 0 {vdd/2}
-vinn sinn 0 {vdd/2}
+vinp sinp 0 pwl(0 0 {ramp} {vdd/2})
+vinn sinn 0 pwl(0 0 {ramp} {vdd/2})
 vstart trim_start_source 0 pwl(0 0 2.55u 0 2.551u {vdd_logic})
 vload trim_load_source 0 pwl(0 0 2.55u 0 2.551u {vdd_logic} 3.55u {vdd_logic} 3.551u 0)
 vtrim_in trim_in_source 0 {vdd_logic}

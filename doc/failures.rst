@@ -12,6 +12,36 @@ have several solutions, and the X nodes and CMFB capacitors have no DC path. Eve
 ramps the supplies from zero over 200 ns with RST_N low, so the operating point at t = 0 is
 trivial and the stage powers up as it does on silicon.
 
+Slow operating point at -40 C
+-----------------------------
+
+The benches at ss_cold reached the 30-minute limit of one run, and a 0.8 us transient of the
+power bench at -40 C had not started its time steps after 4 minutes. At t = 0 the supplies are
+at zero, but the bench inputs already sat at VCM and the bias current was already 10 uA, so the
+input switches' junctions were forward-biased into an unpowered AVDD through 100 ohm. ngspice's
+gmin and source stepping both failed on that state and it fell back to its slow transient
+operating point. The inputs and the bias current now start at zero and follow the supply ramp,
+as sources powered from the same rails do, and the operating point at -40 C takes a few seconds
+without any stepping.
+
+Slow matrix factorisation at -40 C
+----------------------------------
+
+With the operating point mended, the ss_cold runs were still about 13 times slower per
+simulated microsecond than tt. ngspice's own accounting (``rusage all``) over the first 0.3 us
+of the power bench gave about the same Newton iterations at both corners (3567 at ss_cold, 2887
+at tt) but 180 s of matrix factorisation at ss_cold against 2.8 s at tt: at -40 C the off
+currents are tiny, and the default Sparse 1.3 solver kept rejecting small pivots and reordering.
+The sign-off options now select KLU, which took 1.1 s of factorisation and 16 s in all for the
+same 0.3 us at ss_cold (207 s with Sparse), and about 12% less time at tt.
+
+KLU then found the operating point of the settle bench at ss_cold singular (node
+``xcmfb.top_n``): at t = 0 every switch is off, and the capacitor plates that only switches
+reach have no DC path but the off devices' leakage, which is below any pivot threshold at
+-40 C. Sparse had passed over it. The options now add ``rshunt=1e12``, 1 pA per volt from every
+node to ground, which moves the charge held on X (about 5 pF) by under 0.1 uV in a 250 ns
+phase, and the operating point is found at once.
+
 Impact ionisation in the NMOS cascodes
 --------------------------------------
 
@@ -59,20 +89,47 @@ from 0.9 V to VCM, because its refresh capacitors (100 fF) were small against th
 capacitors (300 fF). With 600 fF refresh and 200 fF sensing capacitors a quarter of the
 common-mode error remains after each cycle, and the common mode is within 2 mV in four cycles.
 
-Time step collapse at the phase-2 edge (open)
----------------------------------------------
+Time step collapse (open)
+-------------------------
 
-Some whole-stage transients stop with "timestep too small" at AVDD about 10 ns after CLK falls,
-when phase 2 rises. The failure is repeatable for a given deck and corner (for example gain at
-tt at 0.76 us, settle at tt at 3.26 us, function at ff_cold at 0.76 us), and it is not cured by
-reltol 1e-4, more Newton iterations, stiffer supplies or wire loads on the latch nodes. Two
-changes made one failing case run through: removing the dummy-plate drivers of the trim array,
-and a copy of the kit's hv MOS models with impact ionisation switched off (for NMOS or PMOS
-alone as well as both). The plate drivers first made their break-before-make gates with a
-cross-coupled NOR pair, whose regenerative edge added to the trouble, and skewed inverters now
-do that job without feedback, which cured the ff_cold gain run at 0.26 us but not the later
-cases. The cause is not closed: the impact-ionisation current of the hv devices at the phase-2
-edge is the lead, and the rows whose benches stop are listed in the pending list with it.
+Some whole-stage transients stop with "timestep too small" and name AVDD. What was seen, on the
+gain bench at tt (stop at 0.7606 us):
+
+- With ngspice's debug output (``set ngdebug``) the solution holds NaN from the first step
+  after the last accepted time point, at every step size down to 1.25e-21 s; AVDD is only the
+  first node that the convergence test reads.
+- With floating-point traps armed after the operating point (a preloaded library, used only for
+  this search), the first invalid operation is a logarithm of -108 inside the kit's compiled PSP
+  model. At that moment the Newton iterate of the 1 ns step after 0.7606 us holds 1195 node
+  voltages beyond 4.5 V in magnitude, up to 45 kV: the whole iterate has diverged, and the PSP
+  devices then return NaN.
+- ngspice cuts the step and retries, but its OSDI devices start each retry from the last Newton
+  iterate (``prev_solve`` is the solver's previous right-hand side; built-in devices predict
+  from the accepted history instead), so every retry starts from the diverged iterate and the
+  run cannot recover. One diverged iterate ends the run.
+- All 717 MOS devices evaluated alone at the terminal voltages of the last accepted point give
+  no NaN, and no node of that point is beyond the rails.
+
+The sign-off options now carry ``trtol=1`` (shorter steps through the clock edges) with KLU and
+rshunt 1e12; with them the function bench at tt and ss_cold, the gain bench at tt and the
+settle bench at tt and ss_cold run through, while the function and startup benches at ff_cold
+still stop (5.26 us and 3.26 us). The divergence itself moves with any change of the deck or
+the options: KLU, the trapezoidal
+method, gmin 1e-10, abstol 1e-10 with vntol 1e-5 and a larger maximum step moved the stop to
+another time or deck; rshunt 1e12, ideal resistors in place of rppd, kit copies with the MOS
+impact-ionisation switch off, tighter charge tolerance (chgtol 1e-16) and tighter truncation
+control (trtol 1) each let some failing runs through. The cause of the first divergence is
+still open, and the rows whose benches stop are in the pending list with it.
+
+Drift deck with three runs of the co-simulated controller
+---------------------------------------------------------
+
+The drift deck runs its transient three times in one ngspice session, at -40, 27 and 105 C.
+The first run works, but in the second and third the co-simulated controller reports
+"mismatched XSPICE/co-simulator input counts: 11/0": Icarus inside d_cosim starts only once per
+process, so the code is never loaded and no offset is read. The drift bench must run each
+temperature in its own ngspice process; until it does, the drift row prints nothing and is on
+the pending list.
 
 Controller clocked twice per cycle in d_cosim
 ---------------------------------------------
