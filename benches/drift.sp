@@ -1,10 +1,13 @@
-loicds offset drift at a code loaded through trim_load
+loicds offset at a code loaded through trim_load, one temperature
+* scripts/drift.tcl runs this deck once at each of -40, 27 and 105 C, each in its own ngspice
+* process, because icarus inside d_cosim starts only once per process; it puts 'option temp' in
+* front of the run
 .include circuits/core.spice
 .include circuits/loicds.spice
 .include benches/fixture.spice
 .include benches/controller.spice
 
-* code +1 loaded through trim_load from 3.5 us and sampled at 4 us, at -40, 27 and 105 C
+* code +1 loaded through trim_load from 2.05 us, offset read at 4 us
 .param trst=300n ramp=200n
 vinp sinp 0 pwl(0 0 {ramp} {vdd/2})
 vinn sinn 0 pwl(0 0 {ramp} {vdd/2})
@@ -16,22 +19,10 @@ vtrim_in trim_in_source 0 {vdd_logic}
 .tran 1n 4u
 
 .control
-option temp=-40
 run
 let vout_diff = v(outp) - v(outn)
-meas tran cold_out find vout_diff at=3.999u
-option temp=27
-run
-let vout_diff = v(outp) - v(outn)
-meas tran room_out find vout_diff at=3.999u
-option temp=105
-run
-let vout_diff = v(outp) - v(outn)
-meas tran hot_out find vout_diff at=3.999u
-let cold_mv = 1e3 * tran1.cold_out / 4
-let room_mv = 1e3 * tran2.room_out / 4
-let hot_mv = 1e3 * tran3.hot_out / 4
-let drift_uv_per_k = 1e3 * (hot_mv - cold_mv) / 145
-print cold_mv room_mv hot_mv drift_uv_per_k
+meas tran offset_out find vout_diff at=3.999u
+let offset_mv = 1e3 * offset_out / 4
+print offset_mv
 .endc
 .end

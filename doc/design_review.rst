@@ -29,10 +29,11 @@ or run that covers it. A second review of the plan added cases S1 to S4.
      - serious
      - Settling split into 0.017% for gain (90 dB across the swing), 0.010% for coupling and
        0.015% for dynamic settling.
-     - ``settle`` bench at every corner, and the OTA gain at the ends of the swing from the
-       ``stability`` bench, which gives the finite-gain term (125.8 dB at tt is 2.8e-4 %). The
-       settle deck's own readout of that term does not work yet. The net coupling from the
-       extracted core is not measured because the core is not drawn.
+     - ``settle`` bench at every corner; it prints the finite-gain term that the OTA's DC gain
+       at the ends of the swing predicts (``predicted_pct``) beside the measured error: 125.8 dB
+       and 2.8e-4 % against 2.1e-3 % measured at tt, schematic (``signoff sim`` of the settle
+       bench). The net coupling from the extracted core is not measured because the core is not
+       drawn.
    * - R3
      - Settled DC inputs hide a low OTA gain and the coupling.
      - moderate
@@ -56,8 +57,8 @@ or run that covers it. A second review of the plan added cases S1 to S4.
      - moderate
      - CMP_OUT is captured on the falling edge, TRIM, POL and CMP_EN pass through latches
        transparent only in phase 1.
-     - ``trim`` bench (whole run in d_cosim) and ``drift`` bench (TRIM_LOAD edge). The logic
-       bench around the model is not built yet.
+     - ``trim`` bench (whole run in d_cosim) and ``drift`` bench (TRIM_LOAD edge, one ngspice
+       process per temperature). The logic bench around the model is not built yet.
    * - R7
      - Four corners of every bench, ten trim samples and the faults need about 420 CPU minutes.
      - serious
@@ -73,8 +74,8 @@ or run that covers it. A second review of the plan added cases S1 to S4.
        through 1/A, and missed the 1a switch.
      - moderate
      - The estimate takes the charge frozen on X when 1a opens (.noise of the phase-1 network),
-       the output noise that the ADC samples (.noise of the phase-2 network) and kT of the 1a
-       switch on C3 in series with X.
+       the output noise that the ADC samples (.noise across the ADC's 4 pF behind its switch in
+       the phase-2 network) and kT of the 1a switch on C3 in series with X.
      - ``noise`` bench, and the test that recovers kT/C of a switch on 1 pF within 10%.
    * - S1
      - No run combines 3.6 V analog with 1.08 V logic, where the hv pull-down of a level

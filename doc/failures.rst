@@ -127,9 +127,10 @@ Drift deck with three runs of the co-simulated controller
 The drift deck runs its transient three times in one ngspice session, at -40, 27 and 105 C.
 The first run works, but in the second and third the co-simulated controller reports
 "mismatched XSPICE/co-simulator input counts: 11/0": Icarus inside d_cosim starts only once per
-process, so the code is never loaded and no offset is read. The drift bench must run each
-temperature in its own ngspice process; until it does, the drift row prints nothing and is on
-the pending list.
+process, so the code is never loaded and no offset is read. The drift bench is now a command
+(``scripts/drift.tcl``) that runs the deck once per temperature, each in its own ngspice
+process; at tt it reads 0.2434, 0.2429 and 0.2420 mV at code +1 and -0.010 uV/K (schematic,
+``signoff sim signoff/loicds.toml drift --corner tt``).
 
 Controller clocked twice per cycle in d_cosim
 ---------------------------------------------

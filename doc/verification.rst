@@ -1,7 +1,8 @@
 Verification
 ============
 
-Every bench is a plain ngspice deck in ``benches/`` (the noise estimate is a Tcl command bench),
+Every bench is a plain ngspice deck in ``benches/`` (the noise estimate is a Tcl command bench,
+and the drift bench a Tcl command that runs its deck once per temperature),
 run by ``signoff`` at the corners of ``signoff/loicds.limits.toml``. The whole stage is simulated
 with every analog block in transistors: bias, OTA, CMFB, CDS network, trim array, clock
 generator, level shifters and comparator. The trim controller runs in Icarus inside ngspice
@@ -61,10 +62,8 @@ Benches
    * - settle
      - 0 to +FS and 0 to -FS steps landing in phase 1
      - ``error_pct``, the first sample against the sample four cycles later, and
-       ``predicted_pct``, meant as the finite-gain term 5.4/A from the OTA gain at the ends of
-       the swing. Its AC readout in this deck does not work yet (it prints 1.6e4 % at ss_hot,
-       a gain of about 0.03), so the term is taken from the stability bench's
-       ``gain_low_db`` and ``gain_high_db`` until it is mended
+       ``predicted_pct``, the finite-gain term 5.4/A from the lower of the OTA gains at the
+       ends of the swing (``ota_gain_db``)
    * - noise
      - .noise of the phase-1 and phase-2 networks at 105 C
      - ``input_uvrms`` and its terms
@@ -73,8 +72,9 @@ Benches
      - ``offset_mv`` after the run, ``untrimmed_mv`` at code 0, ``step_mv`` of one code,
        ``code``
    * - drift
-     - code +1 loaded through TRIM_LOAD, at -40, 27 and 105 C
-     - ``drift_uv_per_k``
+     - code +1 loaded through TRIM_LOAD, at -40, 27 and 105 C, each in its own ngspice
+       process (``scripts/drift.tcl`` runs ``benches/drift.sp``)
+     - ``cold_mv``, ``room_mv``, ``hot_mv`` and ``drift_uv_per_k``
    * - stability
      - loop-gain probes in both phases, the CMFB loop and each booster loop
      - ``ota_pm_deg``, ``cmfb_pm_deg``, OTA gain at the ends of the swing

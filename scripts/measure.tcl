@@ -247,3 +247,31 @@ proc measure::settle_time {times values tolerance} {
     }
     return $settled
 }
+
+# Offset drift in uV/K between two temperatures, from input-referred offsets
+# in mV, hot minus cold over their difference in temperature.
+proc measure::drift_uv_per_k {cold_c cold_mv hot_c hot_mv} {
+    foreach value [list $cold_c $cold_mv $hot_c $hot_mv] {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "measure: drift needs numbers, got '$value'"
+        }
+    }
+    if {$hot_c <= $cold_c} {
+        error "measure: drift needs the hot temperature above the cold one"
+    }
+    return [expr {1e3 * ($hot_mv - $cold_mv) / ($hot_c - $cold_c)}]
+}
+
+# The value that an ngspice log prints as 'name = value', which must appear
+# exactly once and be a finite number.
+proc measure::printed_value {text name} {
+    set matches [regexp -all -inline -line "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*$" $text]
+    if {[llength $matches] != 2} {
+        error "measure: the log prints $name [expr {[llength $matches] / 2}] times, expected once"
+    }
+    set value [lindex $matches 1]
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        error "measure: the log prints $name as '$value', which is not a number"
+    }
+    return [expr {double($value)}]
+}

@@ -1,0 +1,61 @@
+source [file join $root scripts measure.tcl]
+
+# drift: hot minus cold over the temperature span, in uV/K
+
+check::case drift_known_slope {
+    # +0.1 mV at -40 C and +0.245 mV at 105 C is 1 uV/K
+    check::near [measure::drift_uv_per_k -40 0.1 105 0.245] 1.0 1e-9
+}
+
+check::case drift_falling_offset_is_negative {
+    check::near [measure::drift_uv_per_k -40 0.245 105 0.1] -1.0 1e-9
+}
+
+check::case drift_swapped_temperatures_fail {
+    check::errors {measure::drift_uv_per_k 105 0.245 -40 0.1} "*hot temperature above*"
+}
+
+check::case drift_garbled_offset_fails {
+    check::errors {measure::drift_uv_per_k -40 nan 105 0.1} "*needs numbers*"
+}
+
+# values printed by ngspice
+
+check::case printed_value_read {
+    check::near [measure::printed_value "x\noffset_mv = -1.5e-03\ny" offset_mv] -1.5e-3 1e-15
+}
+
+check::case printed_value_missing_fails {
+    check::errors {measure::printed_value "offset_out = 1\n" offset_mv} "*0 times*"
+}
+
+check::case printed_value_twice_fails {
+    check::errors {measure::printed_value "offset_mv = 1\noffset_mv = 2\n" offset_mv} "*2 times*"
+}
+
+check::case printed_value_garbled_fails {
+    check::errors {measure::printed_value "offset_mv = nan\n" offset_mv} "*not a number*"
+}
+
+# the drift script must fail, not print, without its netlist
+
+set drift_folder [file join $root build tests drift]
+file mkdir $drift_folder
+
+proc drift_script {netlist} {
+    set settings [list SIGNOFF_HEADER [file join $::drift_folder none.spice] SIGNOFF_NETLIST $netlist \
+        SIGNOFF_DIR $::drift_folder]
+    set status [catch {check::with_env $settings {exec tclsh [file join $::root scripts drift.tcl] 2>@1}} output]
+    if {$status} {
+        error $output
+    }
+    return $output
+}
+
+check::case drift_missing_netlist_fails {
+    check::errors {drift_script [file join $root tests cases no_such_netlist.spice]} "*cannot read*"
+}
+
+check::case drift_garbled_netlist_fails {
+    check::errors {drift_script [file join $root tests cases garbled_netlist.spice]} "*has no bias subcircuit*"
+}
