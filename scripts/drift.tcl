@@ -5,28 +5,9 @@
 # input-referred offset at the loaded code; the drift is hot minus cold over 145 K.
 
 source [file join [file dirname [info script]] measure.tcl]
-
-proc fail {message} {
-    puts stderr "drift: $message"
-    exit 1
-}
-
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc read_text {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join [file dirname [info script]] command.tcl]
+set command::name drift
+namespace import command::*
 
 set header [require_env SIGNOFF_HEADER]
 set netlist_path [require_env SIGNOFF_NETLIST]

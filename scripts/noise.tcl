@@ -10,28 +10,9 @@
 # every term is differential and referred to the input through c1
 
 source [file join [file dirname [info script]] measure.tcl]
-
-proc fail {message} {
-    puts stderr "noise: $message"
-    exit 1
-}
-
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc read_text {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join [file dirname [info script]] command.tcl]
+set command::name noise
+namespace import command::*
 
 # unit counts and unit size of the cds capacitors, read from the netlist
 proc cds_units {netlist} {

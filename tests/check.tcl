@@ -95,3 +95,13 @@ proc check::with_env {settings body} {
     }
     return -options $options $result
 }
+
+# Runs a script of scripts/ in tclsh with the given environment and returns what it printed;
+# a script that exits with an error raises what it printed as the error.
+proc check::run_script {script settings} {
+    set status [catch {with_env $settings {exec tclsh $script 2>@1}} output]
+    if {$status} {
+        error $output
+    }
+    return $output
+}

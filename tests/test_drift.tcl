@@ -45,11 +45,7 @@ file mkdir $drift_folder
 proc drift_script {netlist} {
     set settings [list SIGNOFF_HEADER [file join $::drift_folder none.spice] SIGNOFF_NETLIST $netlist \
         SIGNOFF_DIR $::drift_folder]
-    set status [catch {check::with_env $settings {exec tclsh [file join $::root scripts drift.tcl] 2>@1}} output]
-    if {$status} {
-        error $output
-    }
-    return $output
+    return [check::run_script [file join $::root scripts drift.tcl] $settings]
 }
 
 check::case drift_missing_netlist_fails {

@@ -35,11 +35,7 @@ proc noise_script {netlist} {
     file mkdir $folder
     set settings [list SIGNOFF_HEADER $::noise_header SIGNOFF_NETLIST $netlist SIGNOFF_DIR $folder \
         SIGNOFF_TEMP 105 SPICE_USERINIT_DIR $::noise_folder]
-    set status [catch {check::with_env $settings {exec tclsh [file join $::root scripts noise.tcl] 2>@1}} output]
-    if {$status} {
-        error $output
-    }
-    return $output
+    return [check::run_script [file join $::root scripts noise.tcl] $settings]
 }
 
 check::case noise_missing_netlist_fails {
