@@ -4,6 +4,12 @@
 
 .param period=500n edge=1n
 
+* 1 pA per volt from every node to ground: at t = 0 every switch is off, and the capacitor
+* plates that only switches reach have no other dc path, which klu finds singular at -40 c. it
+* moves the charge on x (about 5 pf) by under 0.1 uv in a 250 ns phase. only the transient
+* benches carry it, because it would pull the dc paths of the noise and stability decks
+.options rshunt=1e12
+
 * supplies
 vavdd avdd_source 0 pwl(0 {ramp > 0 ? 0 : vdd} {ramp + 1p} {vdd})
 ravdd avdd_source avdd 0.5

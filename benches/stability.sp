@@ -1,7 +1,9 @@
 loicds stability, loop gain of the ota, its boosters and the cmfb
 * the operating point of these stages needs the tighter tolerance: at 1e-3 ngspice accepts a
 * false point in the phase-2 stage at ss_cold
-.options reltol=1e-4
+* sparse: the ac and operating-point analyses of this deck ran with it before klu was chosen for
+* the transients, and with klu the ac run at tt had not ended after 10 minutes
+.options reltol=1e-4 sparse
 .include circuits/bias.spice
 .include circuits/ota.spice
 .include circuits/cmfb.spice

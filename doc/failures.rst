@@ -38,9 +38,14 @@ same 0.3 us at ss_cold (207 s with Sparse), and about 12% less time at tt.
 KLU then found the operating point of the settle bench at ss_cold singular (node
 ``xcmfb.top_n``): at t = 0 every switch is off, and the capacitor plates that only switches
 reach have no DC path but the off devices' leakage, which is below any pivot threshold at
--40 C. Sparse had passed over it. The options now add ``rshunt=1e12``, 1 pA per volt from every
-node to ground, which moves the charge held on X (about 5 pF) by under 0.1 uV in a 250 ns
-phase, and the operating point is found at once.
+-40 C. Sparse had passed over it. The shared fixture of the transient benches now adds
+``rshunt=1e12``, 1 pA per volt from every node to ground, which moves the charge held on X
+(about 5 pF) by under 0.1 uV in a 250 ns phase, and the operating point is found at once. Given
+to every deck through the sign-off options, the same shunt pulled the X nodes of the noise
+decks, which hold their DC level through 1e12 ohm to VCM, half-way to ground, and the phase-2
+term fell from 49 to 13 uV at tt; it is therefore not in the options. ngspice has no noise
+analysis with KLU, and with KLU the stability deck's AC runs at tt had not ended after 10
+minutes, so those two decks select Sparse in their own options.
 
 Impact ionisation in the NMOS cascodes
 --------------------------------------
@@ -110,8 +115,8 @@ gain bench at tt (stop at 0.7606 us):
 - All 717 MOS devices evaluated alone at the terminal voltages of the last accepted point give
   no NaN, and no node of that point is beyond the rails.
 
-The sign-off options now carry ``trtol=1`` (shorter steps through the clock edges) with KLU and
-rshunt 1e12; with them the function bench at tt and ss_cold, the gain bench at tt and the
+The sign-off options now carry ``trtol=1`` (shorter steps through the clock edges) with KLU,
+and the fixture rshunt 1e12; with them the function bench at tt and ss_cold, the gain bench at tt and the
 settle bench at tt and ss_cold run through, while the function and startup benches at ff_cold
 still stop (5.26 us and 3.26 us). The divergence itself moves with any change of the deck or
 the options: KLU, the trapezoidal

@@ -110,16 +110,19 @@ counts are read from the netlist.
 Simulator tolerance
 -------------------
 
-Transient benches run with ``method=gear reltol=1e-3 trtol=1 rshunt=1e12`` and the KLU solver.
+Transient benches run with ``method=gear reltol=1e-3 trtol=1`` and the KLU solver, and the
+fixture adds ``rshunt=1e12``.
 At the
 typical corner the 16 function samples at reltol 1e-3 agree with a run at ``reltol=1e-4`` within 2 uV (the largest output
 was 1.6 V), and the tighter tolerance takes about twice the CPU time. The stability and noise
 benches set ``reltol=1e-4`` in their own decks, because at 1e-3 ngspice accepted a false
 operating point of the phase-2 network at ss_cold.
 
-All decks use the KLU linear solver (``klu`` in the sign-off options), and ``rshunt=1e12``
-gives the nodes that only off switches reach at t = 0 a DC path, without which KLU found the
-operating point at ss_cold singular. With the default Sparse
+The transient decks use the KLU linear solver (``klu`` in the sign-off options), and the
+fixture's ``rshunt=1e12`` gives the nodes that only off switches reach at t = 0 a DC path,
+without which KLU found the operating point at ss_cold singular. The noise and stability decks
+select Sparse in their own options: ngspice has no noise analysis with KLU, and the stability
+deck's AC runs did not end with it. With the default Sparse
 1.3 solver the matrix factorisation at -40 C took about 60 times as long per Newton iteration as
 at 27 C (doc/failures.rst, slow matrix factorisation). ``trtol=1`` (the default is 7) makes
 the truncation-error control take shorter steps through the clock edges; with it, four runs

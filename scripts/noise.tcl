@@ -101,7 +101,8 @@ proc phase_deck {title phase1 output extra} {
     return [join [list \
         $title \
         ".include $::header" \
-        ".options reltol=1e-4" \
+        "* sparse, because ngspice has no noise analysis with klu" \
+        ".options reltol=1e-4 sparse" \
         ".include $::netlist_path" \
         ".include $::root/circuits/core.spice" \
         "vavdd avdd 0 {vdd}" \
