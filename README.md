@@ -74,7 +74,7 @@ The project needs `signoff`, the sign-off command of this machine image, which j
 | `circuits/` | hand-written SPICE, one block a file; `core.spice` and `loicds.spice` are the levels above and are included by the benches |
 | `benches/` | ngspice decks, the shared fixture and the controller's d_cosim wrapper |
 | `rtl/trim_ctrl.sv` | trim controller |
-| `scripts/` | the noise estimate and the figures computed from bench samples, in Tcl |
+| `scripts/` | in Tcl: the noise estimate and the drift run (command benches), and the figures computed from bench samples |
 | `tests/` | unit tests of the project's own measurements (`tclsh tests/run.tcl`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design notes, the design review and the failures met |
