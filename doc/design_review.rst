@@ -21,7 +21,8 @@ or run that covers it. A second review of the plan added cases S1 to S4.
      - The clock generator holds phases 1a and 2a on together while RST_N is low and for four
        cycles after it rises, which ties X to VCM through the C3 plate switches.
      - ``startup`` bench, X started at either rail with RST_N low through the supply ramp:
-       2.5 us at tt and ss_hot on the schematic; ff_cold and ss_cold are open (pending).
+       2.5 us at tt, ss_hot and ss_cold on the schematic; at ff_cold the run stops on the
+       time step collapse (pending).
        ``clocks`` bench checks the release (``hold_ok``).
    * - R2
      - A net X-to-output coupling of 0.5 fF and a gain of 85 dB leave 0.08% on the first sample
@@ -63,7 +64,9 @@ or run that covers it. A second review of the plan added cases S1 to S4.
      - Four corners of every bench, ten trim samples and the faults need about 420 CPU minutes.
      - serious
      - Benches kept short, the drift bench loads a code instead of searching.
-     - The CPU minutes of the last whole run are in the README's table of results.
+     - The README's run line gives the wall time and CPU minutes of the last whole run: 44
+       minutes and 329 CPU minutes on 8 cores for commit 841b7bb, over the 200 of the plan; the
+       pending list holds it as ``cpu_budget``.
    * - R8
      - 40 V/us per side into 6.6 pF needs an OTA of 1.06 mA.
      - moderate

@@ -13,26 +13,26 @@ CLK, TRIM_START, TRIM_LOAD, TRIM_IN -> [ trim controller ] <- CMP_OUT ; TRIM[5:0
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads); nothing is drawn or extracted yet, and the model is not built. The table is the `spec/table.md` that the last whole run wrote, copied unchanged.
+Every figure below comes from the schematic (transistors with estimated wire loads); nothing is drawn or extracted yet, and the model is not built. The first table is the `spec/table.md` that the last whole run wrote, copied unchanged.
 
-Run: commit 8df8268, `bash .ci/run` in a fresh clone with an empty HOME, started 2026-12-24 01:02 UTC, wall time 83 minutes, 560 CPU minutes on 8 cores, last line SIGNOFF FAIL, with every failing item then added to signoff/pending (the items are function, gain_error, settling, noise, offset_trimmed, startup and the six rows of parts not built). The CPU minutes are over the plan's 200; the pending list holds that as cpu_budget.
+Run: commit 841b7bb, `bash .ci/run` in a fresh clone with an empty HOME, started 2026-12-24 06:39 UTC, wall time 44 minutes, 329 CPU minutes (user and system time of the whole run, from `/usr/bin/time`) on 8 cores, last line `SIGNOFF OPEN` with every failing item on the pending list. The CPU minutes are over the plan's 200; the pending list holds that as cpu_budget.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sampled output against 4 x input, offset removed, typical corner | at most 0.5 | 0.0021176 | % | tt | 0.0021176 | 0.0021176 | met on the schematic |
+| Sampled output against 4 x input, offset removed, typical corner | at most 0.5 | 0.0021344 | % | tt | 0.0021344 | 0.0021344 | met on the schematic |
 | Sampled output against 4 x input, offset removed | at most 0.5 |  | % |  |  |  | not measured |
 | Closed-loop gain error | at most 0.3 |  | % |  |  |  | not measured |
-| Error of a 1.6 V differential output step at the end of phase 2, 2 MS/s | at most 0.05 |  | % |  |  |  | not measured |
-| Input-referred noise over Nyquist at 105 C, estimate from .noise and kT/C | at most 100 | 108.8 | uV | ss_hot temp=105 | 97.29 | 108.8 | missed on the schematic |
+| Error of a 1.6 V differential output step at the end of phase 2, 2 MS/s | at most 0.05 | 0.0032501 | % | ss_hot | 0.00025 | 0.0032501 | met on the schematic |
+| Input-referred noise over Nyquist at 105 C, estimate from .noise and kT/C | at most 100 | 77.53 | uV | ff_cold temp=105 | 73.74 | 77.53 | met on the schematic |
 | Input-referred offset after a trim run at the corner | at most 0.4 |  | mV |  |  |  | not measured |
-| Input-referred offset after a trim run, mismatch samples | at most 0.4 | 0.25988 | mV | tt sample 2 | 0.0010602 | 0.25988 | met on the schematic |
+| Input-referred offset after a trim run, mismatch samples | at most 0.4 |  | mV |  |  |  | not measured |
 | Input-referred offset before trim, printed | no limit |  | mV |  |  |  | not measured (stretch) |
-| Input-referred offset before trim, sigma of the mismatch samples | at most 3 | 0.0064021 | mV | tt, sigma of 10 samples | 0.0064021 | 0.0064021 | met on the schematic (stretch) |
-| Offset drift at a fixed code, printed | no limit |  | uV/K |  |  |  | not measured (stretch) |
+| Input-referred offset before trim, sigma of the mismatch samples | at most 3 |  | mV |  |  |  | not measured (stretch) |
+| Offset drift at a fixed code, printed | no limit | -0.010138 | uV/K | tt | -0.011159 | -0.0083862 | measured on the schematic (stretch) |
 | OTA phase margin with its loads, worst loop and phase | at least 55 | 69.031 | deg | ff_cold | 69.031 | 72.374 | met on the schematic |
 | CMFB phase margin with its loads, worst phase | at least 50 | 80.358 | deg | ff_cold | 80.358 | 85.707 | met on the schematic |
 | Start-up from zero supplies until outputs and OTA inputs settle | at most 20 |  | us |  |  |  | not measured |
-| Supply current, analog and logic, in operation | at most 1.4 | 0.78276 | mA | tt | 0.78276 | 0.78276 | met on the schematic |
+| Supply current, analog and logic, in operation | at most 1.4 | 0.78121 | mA | tt | 0.78121 | 0.78121 | met on the schematic |
 | Settled model output against the transistors, % of full scale | at most 0.1 |  | % |  |  |  | not measured |
 | THD at -1 dBFS, model | at most -75 |  | dBc |  |  |  | not measured (stretch) |
 | Self-checking bench of the trim controller around the model | at most 0 |  |  |  |  |  | not measured |
@@ -40,18 +40,28 @@ Run: commit 8df8268, `bash .ci/run` in a fresh clone with an empty HOME, started
 | Setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations after the flow | at most 0 |  |  |  |  |  | not measured |
-| Non-overlap of phases 1 and 2 at the switch gates, AVDD 3.6 V with DVDD 1.08 V | at least 3 | 5.53 | ns | ff_cold temp=-40 vdd=3.6 vdd_logic=1.08 | 5.53 | 9.479 | met on the schematic |
-| Advance of 1a and 2a before 1 and 2, AVDD 3.6 V with DVDD 1.08 V | at least 1 | 3.527 | ns | ff_cold temp=-40 vdd=3.6 vdd_logic=1.08 | 3.527 | 6.276 | met on the schematic |
-| Switch-gate edge, 10 to 90%, AVDD 3.6 V with DVDD 1.08 V | at most 1 | 0.3565 | ns | ss_cold temp=105 vdd=3.6 vdd_logic=1.08 | 0.22634 | 0.3565 | met on the schematic |
-| Strobe ahead of the opening of phase 2, AVDD 3.6 V with DVDD 1.08 V | at least 5 | 7.519 | ns | ff_cold temp=105 vdd=3.6 vdd_logic=1.08 | 7.519 | 14.597 | met on the schematic |
+| Non-overlap of phases 1 and 2 at the switch gates, AVDD 3.6 V with DVDD 1.08 V | at least 3 | 5.676 | ns | ff_cold temp=-40 vdd=3.6 vdd_logic=1.08 | 5.676 | 9.549 | met on the schematic |
+| Advance of 1a and 2a before 1 and 2, AVDD 3.6 V with DVDD 1.08 V | at least 1 | 3.637 | ns | ff_cold temp=-40 vdd=3.6 vdd_logic=1.08 | 3.637 | 6.315 | met on the schematic |
+| Switch-gate edge, 10 to 90%, AVDD 3.6 V with DVDD 1.08 V | at most 1 | 0.34625 | ns | ss_cold temp=105 vdd=3.6 vdd_logic=1.08 | 0.21946 | 0.34625 | met on the schematic |
+| Strobe ahead of the opening of phase 2, AVDD 3.6 V with DVDD 1.08 V | at least 5 | 7.603 | ns | ff_cold temp=105 vdd=3.6 vdd_logic=1.08 | 7.603 | 14.663 | met on the schematic |
 | Start-up hold of 1a and 2a released after four cycles, AVDD 3.6 V with DVDD 1.08 V | at least 1 | 1 |  | ss_cold temp=-40 vdd=3.6 vdd_logic=1.08 | 1 | 1 | met on the schematic |
-| Non-overlap of phases 1 and 2 at the switch gates, AVDD 3.0 V with DVDD 1.32 V | at least 3 | 5.263 | ns | ff_cold temp=-40 vdd=3.0 vdd_logic=1.32 | 5.263 | 8.518 | met on the schematic |
-| Advance of 1a and 2a before 1 and 2, AVDD 3.0 V with DVDD 1.32 V | at least 1 | 3.213 | ns | ff_cold temp=-40 vdd=3.0 vdd_logic=1.32 | 3.213 | 5.072 | met on the schematic |
-| Switch-gate edge, 10 to 90%, AVDD 3.0 V with DVDD 1.32 V | at most 1 | 0.39069 | ns | ss_cold temp=105 vdd=3.0 vdd_logic=1.32 | 0.24382 | 0.39069 | met on the schematic |
-| Strobe ahead of the opening of phase 2, AVDD 3.0 V with DVDD 1.32 V | at least 5 | 6.55 | ns | ff_cold temp=105 vdd=3.0 vdd_logic=1.32 | 6.55 | 11.075 | met on the schematic |
+| Non-overlap of phases 1 and 2 at the switch gates, AVDD 3.0 V with DVDD 1.32 V | at least 3 | 5.329 | ns | ff_cold temp=-40 vdd=3.0 vdd_logic=1.32 | 5.329 | 8.611 | met on the schematic |
+| Advance of 1a and 2a before 1 and 2, AVDD 3.0 V with DVDD 1.32 V | at least 1 | 3.305 | ns | ff_cold temp=-40 vdd=3.0 vdd_logic=1.32 | 3.305 | 5.103 | met on the schematic |
+| Switch-gate edge, 10 to 90%, AVDD 3.0 V with DVDD 1.32 V | at most 1 | 0.37912 | ns | ss_cold temp=105 vdd=3.0 vdd_logic=1.32 | 0.23523 | 0.37912 | met on the schematic |
+| Strobe ahead of the opening of phase 2, AVDD 3.0 V with DVDD 1.32 V | at least 5 | 6.663 | ns | ff_cold temp=105 vdd=3.0 vdd_logic=1.32 | 6.663 | 11.303 | met on the schematic |
 | Start-up hold of 1a and 2a released after four cycles, AVDD 3.0 V with DVDD 1.32 V | at least 1 | 1 |  | ss_cold temp=-40 vdd=3.0 vdd_logic=1.32 | 1 | 1 | met on the schematic |
 
-Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`.
+A row that one run fails shows as "not measured" above. The figures of the other runs of those rows, read from the same run's logs (`build/signoff/loicds/spec/BENCH/CORNER/`):
+
+| Row | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Sampled output against 4 x input, % | 0.0021 | 0.0030 | 0.00069 | stopped at 5.26 us |
+| Closed-loop gain error, % | 0.0028 | 0.0025 | 0.00078 | stopped at 1.26 us |
+| Offset after a trim run, mV | 0.00086 | 0.00054 | 0.0011 | stopped at 6.76 us |
+| Offset change of one code step, mV | 0.245 | 0.212 | 0.213 | stopped at 6.76 us |
+| Start-up, us | 2.5 | 2.5 | 2.5 | stopped at 3.26 us |
+
+Mismatch samples at tt: after the trim run samples 1 and 4 to 10 keep code 0 and end between 0.0010 and 0.021 mV; sample 2 keeps code -1 and ends at 0.260 mV (limit 0.4 mV); sample 3 stopped at 0.30 us. Their untrimmed offsets lie between -0.012 and +0.0095 mV. "Stopped" is the time step collapse of `doc/failures.rst`: ngspice ends the run with "timestep too small" after a Newton iterate diverges.
 
 ## Sign-off
 
