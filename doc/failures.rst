@@ -117,8 +117,9 @@ gain bench at tt (stop at 0.7606 us):
 
 The sign-off options now carry ``trtol=1`` (shorter steps through the clock edges) with KLU,
 and the fixture rshunt 1e12; with them the function bench at tt and ss_cold, the gain bench at tt and the
-settle bench at tt and ss_cold run through, while the function and startup benches at ff_cold
-still stop (5.26 us and 3.26 us). The divergence itself moves with any change of the deck or
+settle bench at tt and ss_cold run through. In the whole run of commit 841b7bb five runs still
+stop: function, gain, trim and startup at ff_cold (5.26, 1.26, 6.76 and 3.26 us) and mismatch
+sample 3 of the trim bench at tt (0.30 us). The divergence itself moves with any change of the deck or
 the options: KLU, the trapezoidal
 method, gmin 1e-10, abstol 1e-10 with vntol 1e-5 and a larger maximum step moved the stop to
 another time or deck; rshunt 1e12, ideal resistors in place of rppd, kit copies with the MOS
