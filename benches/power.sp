@@ -12,12 +12,12 @@ vinp sinp 0 pwl(0 0 {ramp} {high} 550n {high} 555n {low} 1050n {low} 1055n {high
 vinn sinn 0 pwl(0 0 {ramp} {low} 550n {low} 555n {high} 1050n {high} 1055n {low} 1550n {low}) r=550n
 
 .save i(vavdd) i(vdvdd)
-.tran 1n 5u 3u
+.tran 1n 4.5u 2.5u
 
 .control
 run
-meas tran avdd_mean avg i(vavdd) from=3u to=5u
-meas tran dvdd_mean avg i(vdvdd) from=3u to=5u
+meas tran avdd_mean avg i(vavdd) from=2.5u to=4.5u
+meas tran dvdd_mean avg i(vdvdd) from=2.5u to=4.5u
 let avdd_ma = -1e3 * avdd_mean
 let dvdd_ma = -1e3 * dvdd_mean
 let supply_ma = avdd_ma + dvdd_ma

@@ -7,34 +7,35 @@ loicds settling of full-scale output steps of both signs
 .include benches/ota_gain.spice
 .csparam vdd_value={vdd}
 
-.param trst=600n ramp=200n
+.param trst=300n ramp=200n
 .param mid={vdd/2} high={vdd/2+0.2} low={vdd/2-0.2}
 
-* 0 to +fs for sample 10, back to 0 for sample 15, 0 to -fs for sample 18; each step lands during phase 1
-vinp sinp 0 pwl(0 0 {ramp} {mid} 4.55u {mid} 4.555u {high} 7.05u {high} 7.055u {mid} 8.55u {mid} 8.555u {low})
-vinn sinn 0 pwl(0 0 {ramp} {mid} 4.55u {mid} 4.555u {low} 7.05u {low} 7.055u {mid} 8.55u {mid} 8.555u {high})
+* 0 to +fs for sample 8, back to 0 for sample 13, 0 to -fs for sample 14; each step lands during
+* phase 1, and each step is read against the same output four samples later
+vinp sinp 0 pwl(0 0 {ramp} {mid} 3.55u {mid} 3.555u {high} 6.05u {high} 6.055u {mid} 6.55u {mid} 6.555u {low})
+vinn sinn 0 pwl(0 0 {ramp} {mid} 3.55u {mid} 3.555u {low} 6.05u {low} 6.055u {mid} 6.55u {mid} 6.555u {high})
 
 .save v(outp) v(outn) v(goutp) v(goutn) v(gxp) v(gxn)
-.tran 1n 11.1u 4.4u
+.tran 1n 9.1u 3.4u
 
 .control
 run
 let vout_diff = v(outp) - v(outn)
-meas tran s9 find vout_diff at=4.499u
-meas tran s10 find vout_diff at=4.999u
+meas tran s7 find vout_diff at=3.499u
+meas tran s8 find vout_diff at=3.999u
+meas tran s12 find vout_diff at=5.999u
+meas tran s13 find vout_diff at=6.499u
 meas tran s14 find vout_diff at=6.999u
-meas tran s17 find vout_diff at=8.499u
 meas tran s18 find vout_diff at=8.999u
-meas tran s22 find vout_diff at=10.999u
 let before = vector(2)
 let after = vector(2)
 let settled = vector(2)
-let before[0] = s9
-let after[0] = s10
-let settled[0] = s14
-let before[1] = s17
-let after[1] = s18
-let settled[1] = s22
+let before[0] = s7
+let after[0] = s8
+let settled[0] = s12
+let before[1] = s13
+let after[1] = s14
+let settled[1] = s18
 setplot new
 let index = vector(2)
 let before = tran1.before

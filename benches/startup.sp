@@ -4,8 +4,8 @@ loicds start-up from zero supplies with x at either rail
 .include benches/fixture.spice
 .include benches/static_controls.spice
 
-* supplies ramp over 1 us with reset low and the clock running, reset rises at 2 us
-.param trst=2u ramp=1u xstart=0
+* supplies ramp over 1 us with reset low and the clock running, reset rises at 1.5 us
+.param trst=1.5u ramp=1u xstart=0
 .csparam reset_time={trst}
 .csparam vdd_value={vdd}
 
@@ -14,10 +14,10 @@ vinn sinn 0 pwl(0 0 {ramp} {vdd/2-0.05})
 
 .ic v(xdut.xcore.xp)={xstart} v(xdut.xcore.xn)={xstart}
 .save v(adcp) v(adcn) v(xdut.xcore.xp) v(xdut.xcore.xn)
-.tran 1n 8.1u
+.tran 1n 6.6u
 
 .control
-let count = 12
+let count = 10
 let runs = 0
 while runs < 2
   if runs = 1
@@ -44,7 +44,7 @@ while runs < 2
   let runs = runs + 1
 end
 setplot new
-let index = vector(12)
+let index = vector(10)
 let sample_us = (index + 1) * 0.5
 let low_out = tran1.output
 let low_xp = tran1.x_p

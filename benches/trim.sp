@@ -4,45 +4,65 @@ loicds trim run of the controller with the inputs at vcm
 .include benches/fixture.spice
 .include benches/controller.spice
 
-* code 0 sampled at 4 us, code +1 loaded through trim_load and sampled at 4.5 us; trim_start rises
-* at 2.55 us, before the controller is ready, and stays high past the end of the run, so the start
-* waits pending until 5.5 us and runs once
+* trim_start rises at 1.05 us, before the controller is ready, and stays high past the end of the
+* run, so the start waits pending and the searches run once from the clk rise at 5.5 us, taking
+* turns each cycle. the first search's first trial is code 0, read at the end of that phase 2, and
+* its second is code +16 or -16, read two cycles later, which gives the offset before trim and the
+* step of one code in the same run
 .param trst=300n ramp=200n
 .csparam half_logic={vdd_logic/2}
 vinp sinp 0 pwl(0 0 {ramp} {vdd/2})
 vinn sinn 0 pwl(0 0 {ramp} {vdd/2})
-vstart trim_start_source 0 pwl(0 0 2.55u 0 2.551u {vdd_logic})
-vload trim_load_source 0 pwl(0 0 2.55u 0 2.551u {vdd_logic} 3.55u {vdd_logic} 3.551u 0)
-vtrim_in trim_in_source 0 {vdd_logic}
+vstart trim_start_source 0 pwl(0 0 1.05u 0 1.051u {vdd_logic})
+vload trim_load_source 0 0
+vtrim_in trim_in_source 0 0
 
 .save v(outp) v(outn) v(trim_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-.tran 1n 16.5u
+.tran 1n 11.5u
 
 .control
 run
 let vout_diff = v(outp) - v(outn)
-meas tran code0_out find vout_diff at=3.999u
-meas tran code1_out find vout_diff at=4.499u
-meas tran trimmed_out find vout_diff at=16.499u
-meas tran done_early find v(trim_done) at=15.9u
-meas tran done_level find v(trim_done) at=16.499u
-meas tran b0 find v(code0) at=16.499u
-meas tran b1 find v(code1) at=16.499u
-meas tran b2 find v(code2) at=16.499u
-meas tran b3 find v(code3) at=16.499u
-meas tran b4 find v(code4) at=16.499u
-meas tran b5 find v(code5) at=16.499u
-let code = (b0 gt half_logic) + 2*(b1 gt half_logic) + 4*(b2 gt half_logic) + 8*(b3 gt half_logic) + 16*(b4 gt half_logic) - 32*(b5 gt half_logic)
+meas tran first_out find vout_diff at=5.999u
+meas tran second_out find vout_diff at=6.999u
+meas tran trimmed_out find vout_diff at=11.499u
+meas tran done_early find v(trim_done) at=10.9u
+meas tran done_level find v(trim_done) at=11.499u
+meas tran first_bit0 find v(code0) at=5.9u
+meas tran first_bit1 find v(code1) at=5.9u
+meas tran first_bit2 find v(code2) at=5.9u
+meas tran first_bit3 find v(code3) at=5.9u
+meas tran first_bit4 find v(code4) at=5.9u
+meas tran first_bit5 find v(code5) at=5.9u
+let first_code = (first_bit0 gt half_logic) + 2*(first_bit1 gt half_logic) + 4*(first_bit2 gt half_logic) + 8*(first_bit3 gt half_logic) + 16*(first_bit4 gt half_logic) - 32*(first_bit5 gt half_logic)
+meas tran second_bit0 find v(code0) at=6.9u
+meas tran second_bit1 find v(code1) at=6.9u
+meas tran second_bit2 find v(code2) at=6.9u
+meas tran second_bit3 find v(code3) at=6.9u
+meas tran second_bit4 find v(code4) at=6.9u
+meas tran second_bit5 find v(code5) at=6.9u
+let second_code = (second_bit0 gt half_logic) + 2*(second_bit1 gt half_logic) + 4*(second_bit2 gt half_logic) + 8*(second_bit3 gt half_logic) + 16*(second_bit4 gt half_logic) - 32*(second_bit5 gt half_logic)
+meas tran kept_bit0 find v(code0) at=11.499u
+meas tran kept_bit1 find v(code1) at=11.499u
+meas tran kept_bit2 find v(code2) at=11.499u
+meas tran kept_bit3 find v(code3) at=11.499u
+meas tran kept_bit4 find v(code4) at=11.499u
+meas tran kept_bit5 find v(code5) at=11.499u
+let code = (kept_bit0 gt half_logic) + 2*(kept_bit1 gt half_logic) + 4*(kept_bit2 gt half_logic) + 8*(kept_bit3 gt half_logic) + 16*(kept_bit4 gt half_logic) - 32*(kept_bit5 gt half_logic)
 if done_level lt half_logic
-  echo "error: the trim run did not end by 16.5 us"
+  echo "error: the trim run did not end by 11.5 us"
 else
   if done_early gt half_logic
-    echo "error: the trim run ended before its 20 cycles"
+    echo "error: the trim run ended before its 11 cycles"
   else
-    let untrimmed_mv = 1e3 * code0_out / 4
-    let step_mv = 1e3 * (code1_out - code0_out) / 4
-    let offset_mv = abs(1e3 * trimmed_out / 4)
-    print untrimmed_mv step_mv offset_mv code
+    if first_code ne 0 or abs(second_code) ne 16
+      echo "error: the first two trial codes were not 0 and +-16"
+    else
+      let untrimmed_mv = 1e3 * first_out / 4
+      let step_mv = 1e3 * (second_out - first_out) / 4 / second_code
+      let offset_mv = abs(1e3 * trimmed_out / 4)
+      print untrimmed_mv step_mv offset_mv code
+    end
   end
 end
 .endc

@@ -8,19 +8,21 @@ xbias ibias vbn vbp vcn vcp vrefn vrefp vguard avdd avss bias
 * phases and strobe at dvdd
 xclock clk rst_n cmp_en p1_logic p1a_logic p2_logic p2a_logic strobe_logic dvdd dvss clock_gen
 
-* up to avdd, one cell for every line
+* up to avdd
+* the phase and strobe lines drive switch gates and get the tapered cell, the trim and polarity
+* lines only latch inputs
 xshift_p1 p1_logic p1 p1b dvdd avdd avss level_shifter
 xshift_p1a p1a_logic p1a p1ab dvdd avdd avss level_shifter
 xshift_p2 p2_logic p2 p2b dvdd avdd avss level_shifter
 xshift_p2a p2a_logic p2a p2ab dvdd avdd avss level_shifter
 xshift_strobe strobe_logic strobe strobeb dvdd avdd avss level_shifter
-xshift_t0 trim0 t0 t0b dvdd avdd avss level_shifter
-xshift_t1 trim1 t1 t1b dvdd avdd avss level_shifter
-xshift_t2 trim2 t2 t2b dvdd avdd avss level_shifter
-xshift_t3 trim3 t3 t3b dvdd avdd avss level_shifter
-xshift_t4 trim4 t4 t4b dvdd avdd avss level_shifter
-xshift_t5 trim5 t5 t5b dvdd avdd avss level_shifter
-xshift_pol pol pol_high pol_highb dvdd avdd avss level_shifter
+xshift_t0 trim0 t0 t0b dvdd avdd avss control_shifter
+xshift_t1 trim1 t1 t1b dvdd avdd avss control_shifter
+xshift_t2 trim2 t2 t2b dvdd avdd avss control_shifter
+xshift_t3 trim3 t3 t3b dvdd avdd avss control_shifter
+xshift_t4 trim4 t4 t4b dvdd avdd avss control_shifter
+xshift_t5 trim5 t5 t5b dvdd avdd avss control_shifter
+xshift_pol pol pol_high pol_highb dvdd avdd avss control_shifter
 
 xcore inp inn outp outn vcm vbn vbp vcn vcp vrefn vrefp vguard p1 p1b p1a p1ab p2 p2b p2a p2ab
 + t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b avdd avss core

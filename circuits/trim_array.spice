@@ -22,17 +22,19 @@ xr_top12 avdd r11 avss rppd w=0.5u l=288u
 xc_vref1 vref avss cap_cmim w=57.7u l=57.7u
 xc_vref2 vref avss cap_cmim w=57.7u l=57.7u
 
-* latches and plate drivers
-* a magnitude bit raises its xp plate and lowers its xn plate, the sign bit does the opposite
-* every clear bit moves a dummy plate pair of the same size instead, so vref delivers the
-* same charge each cycle for any code. its droop is then a fixed scale factor, and the first
-* sample after a code change sees the same vref as the later ones
-xbit0 t0 t0b p1 p1b plate_p0 plate_n0 dummy_up0 dummy_down0 vref avdd avss trim_bit
-xbit1 t1 t1b p1 p1b plate_p1 plate_n1 dummy_up1 dummy_down1 vref avdd avss trim_bit
-xbit2 t2 t2b p1 p1b plate_p2 plate_n2 dummy_up2 dummy_down2 vref avdd avss trim_bit
-xbit3 t3 t3b p1 p1b plate_p3 plate_n3 dummy_up3 dummy_down3 vref avdd avss trim_bit
-xbit4 t4 t4b p1 p1b plate_p4 plate_n4 dummy_up4 dummy_down4 vref avdd avss trim_bit
-xbit5 t5 t5b p1 p1b plate_n5 plate_p5 dummy_up5 dummy_down5 vref avdd avss trim_bit
+* plate drivers and steering
+* one driver steps the shared up and down lines while phase 1 is low, and each bit steers its
+* plate pair either onto those lines or onto their rest levels. every clear bit steers a dummy
+* plate pair of the same size onto the lines instead, so vref delivers the same charge each
+* cycle for any code. its droop is then a fixed scale factor, and the first sample after a code
+* change sees the same vref as the later ones
+xdriver p1b up down vref avdd avss trim_driver
+xbit0 t0 t0b p1 up down plate_p0 plate_n0 dummy_up0 dummy_down0 vref avdd avss trim_bit
+xbit1 t1 t1b p1 up down plate_p1 plate_n1 dummy_up1 dummy_down1 vref avdd avss trim_bit
+xbit2 t2 t2b p1 up down plate_p2 plate_n2 dummy_up2 dummy_down2 vref avdd avss trim_bit
+xbit3 t3 t3b p1 up down plate_p3 plate_n3 dummy_up3 dummy_down3 vref avdd avss trim_bit
+xbit4 t4 t4b p1 up down plate_p4 plate_n4 dummy_up4 dummy_down4 vref avdd avss trim_bit
+xbit5 t5 t5b p1 up down plate_n5 plate_p5 dummy_up5 dummy_down5 vref avdd avss trim_bit
 
 * xp array
 xarray_p0 xp plate_p0 avss trim_units_1
@@ -71,7 +73,7 @@ cw_xn xn avss 20f
 
 .ends trim_array
 
-.subckt trim_bit t tb p1 p1b up down dummy_up dummy_down vref avdd avss
+.subckt trim_bit t tb p1 up down plate_up plate_down dummy_up dummy_down vref avdd avss
 
 * phase-1 latch
 * the set and reset stacks overpower the weak keepers only while p1 is high
@@ -84,53 +86,61 @@ xm_keep_qn q qb avss avss sg13_hv_nmos w=0.3u l=0.45u ng=1
 xm_keep_qbp qb q avdd avdd sg13_hv_pmos w=0.3u l=1u ng=1
 xm_keep_qbn qb q avss avss sg13_hv_nmos w=0.3u l=0.45u ng=1
 
-* drivers
-xdrive q p1b up down vref avdd avss trim_driver
-xdummy qb p1b dummy_up dummy_down vref avdd avss trim_driver
+* plate steering
+* the latch moves only in phase 1, when up rests at avss and down at vref, so each plate changes
+* over between two nodes at the same level and needs no break-before-make. levels are 0 and
+* about 0.24 V under a full avdd gate, so single nmos devices suffice, and 1 um settles the 70 fF
+* of the largest plate in series with the driver within 1 ns
+xm_up_line plate_up q up avss sg13_hv_nmos w=1u l=0.45u ng=1
+xm_up_rest plate_up qb avss avss sg13_hv_nmos w=1u l=0.45u ng=1
+xm_down_line plate_down q down avss sg13_hv_nmos w=1u l=0.45u ng=1
+xm_down_rest plate_down qb vref avss sg13_hv_nmos w=1u l=0.45u ng=1
+xm_dummy_up_line dummy_up qb up avss sg13_hv_nmos w=1u l=0.45u ng=1
+xm_dummy_up_rest dummy_up q avss avss sg13_hv_nmos w=1u l=0.45u ng=1
+xm_dummy_down_line dummy_down qb down avss sg13_hv_nmos w=1u l=0.45u ng=1
+xm_dummy_down_rest dummy_down q vref avss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * estimated wire loads
-cw_q q avss 2f
-cw_qb qb avss 2f
+cw_q q avss 3f
+cw_qb qb avss 3f
 cw_set_mid set_mid avss 1f
 cw_reset_mid reset_mid avss 1f
 
 .ends trim_bit
 
-.subckt trim_driver q p1b up down vref avdd avss
+.subckt trim_driver p1b up down vref avdd avss
 
-* step window, open while p1b is high and the bit is set
-xm_nand_pa enable_b q avdd avdd sg13_hv_pmos w=0.45u l=0.4u ng=1
-xm_nand_pb enable_b p1b avdd avdd sg13_hv_pmos w=0.45u l=0.4u ng=1
-xm_nand_na enable_b q nand_mid avss sg13_hv_nmos w=0.3u l=0.45u ng=1
-xm_nand_nb nand_mid p1b avss avss sg13_hv_nmos w=0.3u l=0.45u ng=1
+* step window, open while p1b is high
+xm_enable_bp enable_b p1b avdd avdd sg13_hv_pmos w=0.45u l=0.4u ng=1
+xm_enable_bn enable_b p1b avss avss sg13_hv_nmos w=0.3u l=0.45u ng=1
 xm_enable_p enable enable_b avdd avdd sg13_hv_pmos w=0.45u l=0.4u ng=1
 xm_enable_n enable enable_b avss avss sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * non-overlapping switch gates
 * skewed inverters, strong to ground and weak to avdd, so a gate falls faster than the other
-* rises and the plate switches break before they make. an overlap shorts vref to
-* avss through the plate switches and shifts the mean of vref between the sampling instants.
-* a cross-coupled nor pair did the same job first, but its regenerative edge stopped the
-* transient solver at the phase-2 edge
-xm_step_p step enable_b avdd avdd sg13_hv_pmos w=0.3u l=1u ng=1
-xm_step_n step enable_b avss avss sg13_hv_nmos w=1u l=0.45u ng=1
-xm_stepb_p stepb enable avdd avdd sg13_hv_pmos w=0.3u l=1u ng=1
-xm_stepb_n stepb enable avss avss sg13_hv_nmos w=1u l=0.45u ng=1
+* rises and the line switches break before they make. an overlap shorts vref to avss through
+* the line switches and shifts the mean of vref between the sampling instants
+xm_step_p step enable_b avdd avdd sg13_hv_pmos w=0.6u l=1u ng=1
+xm_step_n step enable_b avss avss sg13_hv_nmos w=2u l=0.45u ng=1
+xm_stepb_p stepb enable avdd avdd sg13_hv_pmos w=0.6u l=1u ng=1
+xm_stepb_n stepb enable avss avss sg13_hv_nmos w=2u l=0.45u ng=1
 
-* plate switches
-* levels are 0 and about 0.24 V, so single nmos devices suffice; 1 um keeps the plate edge
-* short against the step window and settles 80 fF well inside 2 ns
-xm_up_ref up step vref avss sg13_hv_nmos w=1u l=0.45u ng=1
-xm_up_low up stepb avss avss sg13_hv_nmos w=1u l=0.45u ng=1
-xm_down_ref down stepb vref avss sg13_hv_nmos w=1u l=0.45u ng=1
-xm_down_low down step avss avss sg13_hv_nmos w=1u l=0.45u ng=1
+* line switches
+* each line carries the plates of all six bits, 63 units or about 140 fF with the steering
+* junctions, so these are six times the steering devices
+xm_up_ref up step vref avss sg13_hv_nmos w=6u l=0.45u ng=2
+xm_up_low up stepb avss avss sg13_hv_nmos w=6u l=0.45u ng=2
+xm_down_ref down stepb vref avss sg13_hv_nmos w=6u l=0.45u ng=2
+xm_down_low down step avss avss sg13_hv_nmos w=6u l=0.45u ng=2
 
 * estimated wire loads
+* up and down run along the six bits, about 150 um each
 cw_enable enable avss 1f
 cw_enable_b enable_b avss 1f
-cw_step step avss 2f
-cw_stepb stepb avss 2f
-cw_nand_mid nand_mid avss 1f
+cw_step step avss 4f
+cw_stepb stepb avss 4f
+cw_up up avss 20f
+cw_down down avss 20f
 
 .ends trim_driver
 

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the
 plan. Each finding below gives the failing case, its severity, the fix taken and the bench, test
-or run that covers it. A second review of the plan added cases S1 to S4.
+or run that covers it. A second review of the plan added cases S1 to S4, and the review of the first whole stage at
+the typical corner added L1 to L8. The interleaved trim search, which changed the plan, was
+reviewed in the same way and added T1 to T4. Where a finding is not covered yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +46,8 @@ or run that covers it. A second review of the plan added cases S1 to S4.
      - A static trim plate injects nothing into a sample.
      - serious
      - Each plate rests through phase 1 and steps only while phase 1 is low.
-     - ``trim`` bench prints the offset change of one code step (``step_mv``).
+     - ``trim`` bench prints the offset change of one code step (``step_mv``), read between
+       the first two trial codes of the search (0 and +16 or -16).
    * - R5
      - Output headroom was budgeted at the cold corner, where saturation voltages are smallest.
      - serious
@@ -100,13 +103,99 @@ or run that covers it. A second review of the plan added cases S1 to S4.
      - A trim started just after reset is judged while X is still tied to VCM and the OTA is
        open loop, and a wrong code is stored.
      - serious
-     - The controller holds a TRIM_START pending until eight cycles after reset, past the
-       four-cycle hold and the settling after it.
-     - ``trim`` bench asserts TRIM_START before the controller is ready. A test of a start
-       together with reset release belongs to the logic bench, which is not built yet.
+     - The controller holds a TRIM_START pending until ten cycles after reset (its two-flop
+       synchroniser and a wait of eight cycles), six cycles past the end of the four-cycle hold
+       (see also T1).
+     - ``trim`` bench asserts TRIM_START before the controller is ready and reads the first
+       trial. A test of a start together with reset release belongs to the logic bench, which
+       is not built yet.
    * - S4
      - A TRIM_START held high past TRIM_DONE restarts the search while the tester reads the code.
      - moderate
      - A run starts only on a synchronised rising edge of TRIM_START, and TRIM_DONE and
        TRIM_CODE hold until the next accepted start or load.
      - ``trim`` bench holds TRIM_START high to its end. The logic bench is not built yet.
+   * - L1
+     - The stage's own offset is about 10 uV, so every trim run keeps code 0 and a comparator
+       stuck at either level also keeps code 0. Nothing shows the search converging from both
+       ends of its range.
+     - serious
+     - A ``trim_range`` bench with known input offsets near both ends of the range.
+     - Not covered yet. The bench is not built, and the locked row ``trim_range`` stands in
+       the pending list.
+   * - L2
+     - Each search floors its result, so the kept code is within one 0.25 mV step of ideal and
+       a part with no offset can be moved a whole step (mismatch sample 2 kept code -1).
+     - moderate
+     - Not fixed yet.
+     - ``trim`` bench at every corner and mismatch sample holds the 0.4 mV limit. The step of
+       the kept code is not printed yet.
+   * - L3
+     - The plate reference is AVDD/13, so at 3.0 V the range is -6.8 to +6.6 mV, short of
+       +-8 mV.
+     - serious
+     - Not fixed yet.
+     - Not covered yet. The trim bench prints the step of one code at every corner
+       (``step_mv``) but not the range.
+   * - L4
+     - The start-up bench applies its .ic on X while the supplies are at zero, so both starts
+       converge to one state.
+     - serious
+     - Not fixed yet.
+     - Not covered yet.
+   * - L5
+     - The schematics load X and the outputs only to ground, so the X-to-output coupling is
+       zero in every bench.
+     - serious
+     - Not fixed yet.
+     - Not covered yet.
+   * - L6
+     - Function, gain, trim and start-up stop with 'timestep too small' at ff_cold, and so does
+       one mismatch sample of the trim bench.
+     - serious
+     - Not fixed yet. Looser tolerances were tried as a way to save CPU time and stopped more
+       runs (``doc/failures.rst``, whole run over its CPU budget).
+     - The whole run. Each row that stops stands in the pending list with its figures.
+   * - L7
+     - The whole run took 288 CPU minutes, half of it in the trim bench's 14 runs, past what a
+       2-core machine finishes in CI's 120 minutes.
+     - serious
+     - Fewer devices in the trim array and the trim and polarity shifters, shorter benches and
+       a trim search that starts at the end of the start-up hold (``doc/failures.rst``, whole
+       run over its CPU budget).
+     - The last whole run's CPU minutes, tabled by bench in ``doc/verification.rst``.
+   * - L8
+     - The noise estimate leaves out the trim plates on X and the OTA gate, no test catches a
+       factor of 2 in its referral, and no bench applies an input common mode away from VCM.
+     - moderate
+     - Not fixed yet.
+     - Not covered yet.
+   * - T1
+     - With the ready wait cut to two cycles, the first trials are judged in the first cycles
+       after the hold. The OTA runs open loop during the hold, so after a long reset the
+       outputs sit near a rail with C2 and C3 charged to them, and a hand charge recursion
+       gives the first valid sample five cycles after the release. An Icarus run with a
+       behavioural stage held at a rail kept code +17 or -17 whatever the offset.
+     - serious
+     - The wait stays at eight cycles, so the first trial is launched at the eleventh CLK rise
+       after RST_N. The interleaving alone shortens the run.
+     - ``trim`` bench reads its first trial at 6.0 us. No bench starts a trim with the outputs
+       at a rail yet.
+   * - T2
+     - The plan's trim section still describes the searches one after the other with a SETTLE
+       parameter, which the controller no longer has.
+     - minor
+     - The project's documents describe the interleaved search. SETTLE is dropped because a
+       trial code now holds for one cycle only.
+     - ``doc/failures.rst`` and the trim bench's comments.
+   * - T3
+     - Yosys's own Verilog parser rejects ``return {...}`` in the controller's function.
+     - minor
+     - The function assigns its name instead.
+     - Not covered yet. The flow script that runs Yosys is not built.
+   * - T4
+     - The first note on the interleaved search claimed the same kept code, but the transistor
+       run at tt kept +1 where the sequential search kept 0.
+     - minor
+     - The note gives both codes and the cause (a tie made a whole step by the flooring, L2).
+     - ``trim`` bench at every corner and mismatch sample.

@@ -159,3 +159,40 @@ noise across the ADC capacitors; it still counts the ADC switch's own noise and 
 noise from 1 kHz, which the correlated double sampling partly removes, so it errs high. With the
 same circuit the estimate is 73.7 uV at ss_hot and ss_cold, 74.7 uV at tt and 77.5 uV at
 ff_cold (schematic, `signoff sim signoff/loicds.toml noise` at each corner).
+
+Whole run over its CPU budget
+-----------------------------
+
+The whole run of commit 841b7bb took 329 CPU minutes against the plan's 200, and the trim
+bench's 14 runs were about half of it. ngspice's own accounting (``rusage all``) over the first
+microsecond of the power bench at tt gave 86% of the time in device evaluation, at about 3.8 ms
+for each of about 10,000 Newton iterations, and the iteration count did not move with
+``itl4`` (no rejected Newton solves), so the cost is the number of MOS devices times the number
+of time points. Looser tolerances cut the time points but each stopped some runs on the time step
+collapse: ``chgtol=1e-13`` (35% fewer iterations) stopped the power bench at tt after 1.25 us and
+the trim bench at tt and ff_cold, and ``trtol=7`` stopped the power bench at ss_cold and
+ff_cold. They were not taken. Three changes were taken instead:
+
+- The trim and polarity lines feed only the 2 fF data gates of the phase-1 latches, and had the
+  18-device tapered shifter of the switch-gate lines. They now have a 6-device shifter
+  (``control_shifter``), which flips within 2.6 ns at the supply crossings (``clocks`` bench).
+- Each trim bit had its own 14-device plate driver and a second one for its dummy plates. One
+  driver now steps two shared lines, and each bit steers its plate pair or its dummy pair onto
+  them with 8 switches, set in phase 1 while both lines rest at their reference levels. The
+  trim array went from 216 to 108 devices, and a Newton iteration of the whole stage from 3.8 to
+  2.9 ms.
+- The two searches of a trim run take turns, one cycle each, instead of running one after the
+  other. A trial is judged by the strobe one cycle after its launch and captured half a cycle
+  later, so each search had an idle cycle in every step that the other now uses, and a run takes
+  11 cycles instead of 21. A one-off Icarus run with a behavioural comparator, not kept in the
+  project, gave the same code from the old and the new controller for 474 pairs of stage and
+  comparator offsets. On the transistors at tt the kept code moved from 0 to +1 (0.247 mV after
+  the trim): the stage's own offset is 2.4 uV, each search judged its first trial as a tie, and
+  the flooring of each search (review finding L2) turned the tie into one whole step.
+- The trim bench reads the offset before trim and the step of one code from the first search's
+  first two trials instead of waiting for a code load, and went from 16.5 to 11.5 us. The other
+  benches sample from the second or third phase 2 after the start-up hold, and the drift bench
+  runs at -40 and 105 C only, since its figure uses those two. A wait of 2 cycles in the trim
+  controller was tried and dropped (design review T1): the OTA runs open loop during the hold,
+  so after a long reset the outputs sit near a rail and the first trials would be judged before
+  the stage has recovered.

@@ -39,8 +39,10 @@ The supplies ramp from zero in every bench because the operating point of the wh
 not converge: the latches have several solutions and the X nodes have no DC path. The start-up
 hold of the clock generator then ties X to VCM, as it does on silicon.
 
-Figures are read from the stage outputs 1 ns before CLK rises, at the end of phase 2. The
-function bench drives a staircase that follows a full-scale sine and is held through each phase
+Figures are read from the stage outputs 1 ns before CLK rises, at the end of phase 2. RST_N
+rises at 0.3 us, the start-up hold ends at the fourth CLK rise after it (2.0 us), and the first
+valid output is the phase 2 that ends at 2.5 us. The benches read their first figures from the
+second or third valid sample. The function bench drives a staircase that follows a full-scale sine and is held through each phase
 2, as a tester's DAC gives it, so the closed loop's tracking delay of a moving input does not
 enter the figure.
 
@@ -57,10 +59,10 @@ Benches
      - 16 held levels of a full-scale sine
      - ``error_pct_fs``, the worst deviation from 4 x input after the mean offset is removed
    * - gain
-     - +FS and -FS settled, then alternating every sample
+     - +FS and -FS settled, then alternating every sample from 5.0 us
      - ``error_pct``, the worst slope against 4
    * - settle
-     - 0 to +FS and 0 to -FS steps landing in phase 1
+     - 0 to +FS, back to 0 and then 0 to -FS, each step landing in phase 1
      - ``error_pct``, the first sample against the sample four cycles later, and
        ``predicted_pct``, the finite-gain term 5.4/A from the lower of the OTA gains at the
        ends of the swing (``ota_gain_db``)
@@ -68,13 +70,14 @@ Benches
      - .noise of the phase-1 and phase-2 networks at 105 C
      - ``input_uvrms`` and its terms
    * - trim
-     - inputs at VCM, code +1 loaded, a whole run of the controller
-     - ``offset_mv`` after the run, ``untrimmed_mv`` at code 0, ``step_mv`` of one code,
-       ``code``
+     - inputs at VCM, a whole run of the controller from the CLK rise at 5.5 us, 11.5 us in all
+     - ``offset_mv`` after the run, ``untrimmed_mv`` from the first trial (code 0),
+       ``step_mv`` of one code from the first search's second trial (code +16 or -16) against
+       its first, ``code`` kept
    * - drift
-     - code +1 loaded through TRIM_LOAD, at -40, 27 and 105 C, each in its own ngspice
+     - code +1 loaded through TRIM_LOAD, at -40 and 105 C, each in its own ngspice
        process (``scripts/drift.tcl`` runs ``benches/drift.sp``)
-     - ``cold_mv``, ``room_mv``, ``hot_mv`` and ``drift_uv_per_k``
+     - ``cold_mv``, ``hot_mv`` and ``drift_uv_per_k``
    * - stability
      - loop-gain probes in both phases, the CMFB loop and each booster loop
      - ``ota_pm_deg``, ``cmfb_pm_deg``, OTA gain at the ends of the swing
@@ -86,8 +89,10 @@ Benches
      - full-scale input alternating every sample
      - ``supply_ma``, mean AVDD plus DVDD current over four cycles
    * - clocks
-     - clock generator and level shifters with switch-gate loads
-     - gap, advance, edge and strobe lead at the switch gates, at the supply crossings
+     - clock generator and level shifters with switch-gate loads, and one trim line through
+       its control shifter into a latch data gate
+     - gap, advance, edge and strobe lead at the switch gates, and ``control_delay_ns`` of the
+       trim line, at the supply crossings
 
 Noise estimate
 --------------

@@ -1,7 +1,6 @@
 `timescale 1ns / 1ps
 
 module trim_ctrl #(
-    parameter int SETTLE = 0,
     parameter int READY_CYCLES = 8
 ) (
     input  logic       clk,
@@ -16,9 +15,7 @@ module trim_ctrl #(
     output logic       cmp_en
 );
 
-  localparam int STEP_CYCLES = 2 + SETTLE;
   localparam int READY_WIDTH = $clog2(READY_CYCLES + 1);
-  localparam int WAIT_WIDTH = $clog2(STEP_CYCLES + 1);
 
   // reset release
   logic [1:0] reset_sync;
@@ -57,8 +54,11 @@ module trim_ctrl #(
     else decision <= cmp_out;
 
   // start-up wait
-  // the clock generator ties x to vcm for four cycles after reset, so a start
-  // waits here until the stage has run closed loop again
+  // the clock generator ties x to vcm until the fourth clk rise after reset while the ota
+  // runs open loop, so after a long reset the outputs sit near a rail with c2 and c3
+  // charged to them, and the stage needs about five more cycles to store its offset.
+  // the reset synchroniser takes two rises and this wait eight more, which puts the first
+  // trial at the eleventh rise after reset
   logic [READY_WIDTH-1:0] ready_count;
   logic                   ready;
   logic                   start_pending;
@@ -70,47 +70,52 @@ module trim_ctrl #(
     else if (!ready) ready_count <= ready_count + 1'b1;
 
   // search
-  typedef enum logic [1:0] {
+  // the two searches take turns, one clk cycle each. a trial code launched on a clk rise is
+  // used in the phase 2 that follows, judged by the strobe on the next rise and captured on
+  // the fall after it, which is inside the other search's cycle, so each search gets its
+  // decision back just before its next turn and neither waits for the other
+  typedef enum logic {
     IDLE,
-    STEP,
-    FINISH
+    SEARCH
   } state_t;
 
-  state_t                state;
-  logic                  second_pass;
-  logic [2:0]            bit_index;
-  logic [4:0]            search;
-  logic [4:0]            first_result;
-  logic [WAIT_WIDTH-1:0] wait_count;
-  logic [4:0]            trial;
-  logic                  too_high;
-  logic [4:0]            result;
-  logic signed [5:0]     first_signed;
-  logic signed [5:0]     second_signed;
-  logic [5:0]            kept;
+  state_t            state;
+  logic              turn;
+  logic [1:0]        launched;
+  logic [2:0]        bit_index [2];
+  logic [4:0]        search [2];
+  logic [4:0]        trial;
+  logic              too_high;
+  logic [4:0]        result;
+  logic signed [5:0] first_signed;
+  logic signed [5:0] second_signed;
+  logic [5:0]        kept;
 
-  assign trial = search | (5'b00001 << bit_index);
-  assign too_high = decision ^ pol;
-  assign result = too_high ? search : trial;
+  // the search whose turn it is judges with its own polarity, low for the first, high for the second
+  assign trial = search[turn] | (5'b00001 << bit_index[turn]);
+  assign too_high = decision ^ turn;
+  assign result = too_high ? search[turn] : trial;
 
   // searches run in offset binary, 0.5 mV steps; the code applied is twice the signed value
   function automatic logic [5:0] to_code(input logic [4:0] offset_binary);
-    return {~offset_binary[4], offset_binary[3:0], 1'b0};
+    to_code = {~offset_binary[4], offset_binary[3:0], 1'b0};
   endfunction
 
-  // sum of both signed results in 0.25 mV steps, plus the centring half step
-  assign first_signed = {~first_result[4], ~first_result[4], first_result[3:0]};
-  assign second_signed = {~search[4], ~search[4], search[3:0]};
+  // sum of both signed results in 0.25 mV steps, plus the centring half step. the second
+  // search ends on the last turn, so its result is taken before it is stored
+  assign first_signed = {~search[0][4], ~search[0][4], search[0][3:0]};
+  assign second_signed = {~result[4], ~result[4], result[3:0]};
   assign kept = first_signed + second_signed + 6'sd1;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       state         <= IDLE;
-      second_pass   <= 1'b0;
-      bit_index     <= 3'd4;
-      search        <= 5'd0;
-      first_result  <= 5'd0;
-      wait_count    <= '0;
+      turn          <= 1'b0;
+      launched      <= 2'b00;
+      bit_index[0]  <= 3'd4;
+      bit_index[1]  <= 3'd4;
+      search[0]     <= 5'd0;
+      search[1]     <= 5'd0;
       start_pending <= 1'b0;
       trim_code     <= 6'd0;
       trim_done     <= 1'b0;
@@ -126,48 +131,42 @@ module trim_ctrl #(
             trim_done     <= 1'b0;
             cmp_en        <= 1'b1;
             pol           <= 1'b0;
-            second_pass   <= 1'b0;
-            bit_index     <= 3'd4;
-            search        <= 5'd0;
-            wait_count    <= '0;
+            turn          <= 1'b1;
+            launched      <= 2'b01;
+            bit_index[0]  <= 3'd4;
+            bit_index[1]  <= 3'd4;
+            search[0]     <= 5'd0;
+            search[1]     <= 5'd0;
             trim_code     <= to_code(5'b10000);
-            state         <= STEP;
+            state         <= SEARCH;
           end else if (load_edge) begin
             trim_done <= 1'b0;
             trim_code <= trim_in;
           end
         end
 
-        STEP: begin
-          if (wait_count != WAIT_WIDTH'(STEP_CYCLES - 1)) begin
-            wait_count <= wait_count + 1'b1;
+        SEARCH: begin
+          turn <= ~turn;
+
+          if (!launched[turn]) begin
+            launched[turn] <= 1'b1;
+            pol            <= turn;
+            trim_code      <= to_code(5'b10000);
+          end else if (bit_index[turn] != 3'd0) begin
+            search[turn]    <= result;
+            bit_index[turn] <= bit_index[turn] - 1'b1;
+            pol             <= turn;
+            trim_code       <= to_code(result | (5'b00001 << (bit_index[turn] - 1'b1)));
+          end else if (!turn) begin
+            // the first search ends; the second search's last trial is still being judged
+            search[0] <= result;
           end else begin
-            wait_count <= '0;
-
-            if (bit_index != 3'd0) begin
-              search    <= result;
-              bit_index <= bit_index - 1'b1;
-              trim_code <= to_code(result | (5'b00001 << (bit_index - 1'b1)));
-            end else if (!second_pass) begin
-              first_result <= result;
-              second_pass  <= 1'b1;
-              pol          <= 1'b1;
-              search       <= 5'd0;
-              bit_index    <= 3'd4;
-              trim_code    <= to_code(5'b10000);
-            end else begin
-              search <= result;
-              state  <= FINISH;
-            end
+            trim_code <= kept;
+            trim_done <= 1'b1;
+            cmp_en    <= 1'b0;
+            pol       <= 1'b0;
+            state     <= IDLE;
           end
-        end
-
-        FINISH: begin
-          trim_code <= kept;
-          trim_done <= 1'b1;
-          cmp_en    <= 1'b0;
-          pol       <= 1'b0;
-          state     <= IDLE;
         end
 
         default: state <= IDLE;

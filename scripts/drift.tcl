@@ -1,8 +1,8 @@
 # offset drift of the stage at a code loaded through TRIM_LOAD
 #
-# runs benches/drift.sp once at each of -40, 27 and 105 C, each in its own ngspice process,
-# because icarus inside d_cosim starts only once per process. each run prints the
-# input-referred offset at the loaded code; the drift is hot minus cold over 145 K.
+# runs benches/drift.sp once at each end of the temperature range, -40 and 105 C, each in its
+# own ngspice process, because icarus inside d_cosim starts only once per process. each run
+# prints the input-referred offset at the loaded code; the drift is hot minus cold over 145 K.
 
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] command.tcl]
@@ -15,7 +15,7 @@ set folder [require_env SIGNOFF_DIR]
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 set netlist [read_text $netlist_path]
-foreach cell {bias ota cmfb cds trim_array clock_gen level_shifter comparator} {
+foreach cell {bias ota cmfb cds trim_array clock_gen level_shifter control_shifter comparator} {
     if {![regexp -nocase "\\.subckt\\s+$cell\\s" $netlist]} {
         fail "the netlist has no $cell subcircuit"
     }
@@ -44,7 +44,7 @@ if {![string match "*\n.control\n*" "\n$rest"]} {
 }
 
 set offsets {}
-foreach {name temperature} {cold -40 room 27 hot 105} {
+foreach {name temperature} {cold -40 hot 105} {
     set deck [file join $folder $name.sp]
     set handle [open $deck w]
     puts $handle $title
@@ -68,6 +68,5 @@ foreach {name temperature} {cold -40 room 27 hot 105} {
 
 set drift [measure::drift_uv_per_k -40 [dict get $offsets cold] 105 [dict get $offsets hot]]
 puts [format "cold_mv = %.6g" [dict get $offsets cold]]
-puts [format "room_mv = %.6g" [dict get $offsets room]]
 puts [format "hot_mv = %.6g" [dict get $offsets hot]]
 puts [format "drift_uv_per_k = %.6g" $drift]
