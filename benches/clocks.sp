@@ -2,7 +2,6 @@ clock generator and level shifters at the switch gates
 
 .include circuits/clock_gen.spice
 .include circuits/level_shifter.spice
-.include circuits/control_shifter.spice
 
 .param period=500n
 .param clock_delay=50n
@@ -12,7 +11,6 @@ clock generator and level shifters at the switch gates
 .csparam v90={0.9*vdd}
 .csparam period={period}
 .csparam release={clock_delay+4*period}
-.csparam half_logic={vdd_logic/2}
 
 * supplies ramp up with rst_n low, because the latches and the shifters give the
 * operating point several solutions and it fails to converge at some corners
@@ -34,15 +32,6 @@ xs1a p1a_logic p1a p1ab dvdd avdd 0 level_shifter
 xs2 p2_logic p2 p2b dvdd avdd 0 level_shifter
 xs2a p2a_logic p2a p2ab dvdd avdd 0 level_shifter
 xss strobe_logic strobe strobeb dvdd avdd 0 level_shifter
-
-* one trim line as the controller drives it, through 1 kohm with a 0.5 ns edge one clk rise after
-* the release and back one period later, into a latch data gate
-vcode code_source 0 pwl(0 0 {clock_delay+4*period+5n} 0 {clock_delay+4*period+5.5n} {vdd_logic}
-+ {clock_delay+5*period+5n} {vdd_logic} {clock_delay+5*period+5.5n} 0)
-rcode code_source code 1k
-xsc code code_high code_highb dvdd avdd 0 control_shifter
-xgc 0 code_high 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
-xgcb 0 code_highb 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
 
 * switch-gate loads as hv gates, 2.2 fF per um of width at l=0.5u over the full swing at tt
 * 0.25 pF on each p1 and p2 line
@@ -75,7 +64,7 @@ cwsb strobeb 0 20f
 .tran 0.5n {clock_delay+6*period+50n}
 
 .control
-save p1 p1b p1a p1ab p2 p2b p2a p2ab strobe strobeb code code_high code_highb vavdd#branch vdvdd#branch
+save p1 p1b p1a p1ab p2 p2b p2a p2ab strobe strobeb vavdd#branch vdvdd#branch
 run
 
 let window = $&release + 100n
@@ -212,35 +201,6 @@ while k <= 2
   let k = k + 1
 end
 
-* trim line through the control shifter, both edges and both outputs
-let worst_control = 0
-let tm_in_up = -1
-meas tran tm_in_up when v(code)=$&half_logic rise=1 td=$&release
-let tm_out_up = -1
-meas tran tm_out_up when v(code_high)=$&vhalf rise=1 td=$&release
-let tm_outb_down = -1
-meas tran tm_outb_down when v(code_highb)=$&vhalf fall=1 td=$&release
-let tm_in_down = -1
-meas tran tm_in_down when v(code)=$&half_logic fall=1 td=$&release
-let tm_out_down = -1
-meas tran tm_out_down when v(code_high)=$&vhalf fall=1 td=$&release
-let tm_outb_up = -1
-meas tran tm_outb_up when v(code_highb)=$&vhalf rise=1 td=$&release
-if tm_in_up < 0 or tm_out_up < 0 or tm_outb_down < 0 or tm_in_down < 0 or tm_out_down < 0 or tm_outb_up < 0
-  let failures = failures + 1
-else
-  let worst_control = tm_out_up - tm_in_up
-  if tm_outb_down - tm_in_up > worst_control
-    let worst_control = tm_outb_down - tm_in_up
-  end
-  if tm_out_down - tm_in_down > worst_control
-    let worst_control = tm_out_down - tm_in_down
-  end
-  if tm_outb_up - tm_in_down > worst_control
-    let worst_control = tm_outb_up - tm_in_down
-  end
-end
-
 * start-up hold
 * both advanced lines must stay high from reset until the fourth clock rise after rst_n,
 * then p2a falls there and p1a carries on to the end of that phase 1
@@ -280,7 +240,6 @@ let advance_ns = worst_advance * 1e9
 let edge_ns = worst_edge * 1e9
 let phase_ns = worst_phase * 1e9
 let lead_ns = worst_lead * 1e9
-let control_ns = worst_control * 1e9
 let avdd_ua = -ia * 1e6
 let dvdd_ua = -id * 1e6
 if failures > 0
@@ -292,7 +251,6 @@ echo "advance_ns = $&advance_ns"
 echo "edge_ns = $&edge_ns"
 echo "phase_ns = $&phase_ns"
 echo "strobe_lead_ns = $&lead_ns"
-echo "control_delay_ns = $&control_ns"
 echo "hold_ok = $&hold_ok"
 if ia < 0
   echo "avdd_ua = $&avdd_ua"

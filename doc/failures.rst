@@ -175,7 +175,7 @@ ff_cold. They were not taken. Three changes were taken instead:
 
 - The trim and polarity lines feed only the 2 fF data gates of the phase-1 latches, and had the
   18-device tapered shifter of the switch-gate lines. They now have a 6-device shifter
-  (``control_shifter``), which flips within 2.6 ns at the supply crossings (``clocks`` bench).
+  (``control_shifter``), which flips within 2.6 ns at the supply crossings (``control_shifter`` bench).
 - Each trim bit had its own 14-device plate driver and a second one for its dummy plates. One
   driver now steps two shared lines, and each bit steers its plate pair or its dummy pair onto
   them with 8 switches, set in phase 1 while both lines rest at their reference levels. The
@@ -196,3 +196,14 @@ ff_cold. They were not taken. Three changes were taken instead:
   controller was tried and dropped (design review T1): the OTA runs open loop during the hold,
   so after a long reset the outputs sit near a rail and the first trials would be judged before
   the stage has recovered.
+
+Control shifter in the clocks bench
+-----------------------------------
+
+The control shifter was first measured inside the clocks bench. In the whole run of commit
+87d86fb the clocks run at ff_cold, -40 C, AVDD 3.0 V and DVDD 1.32 V then stopped with
+"timestep too small" at 0.55 us, the first clk rise after reset, long before the trim line moves,
+and the five clock rows of that crossing went unmeasured. The clock generator and level shifters
+were unchanged: the extra devices only changed the time steps, which moved the time step
+collapse into that run. The control shifter now has a bench of its own, the clocks deck is back
+as it was, and both pass at every crossing of ff_cold (``signoff sim`` of each bench).

@@ -89,10 +89,12 @@ Benches
      - full-scale input alternating every sample
      - ``supply_ma``, mean AVDD plus DVDD current over four cycles
    * - clocks
-     - clock generator and level shifters with switch-gate loads, and one trim line through
-       its control shifter into a latch data gate
-     - gap, advance, edge and strobe lead at the switch gates, and ``control_delay_ns`` of the
-       trim line, at the supply crossings
+     - clock generator and level shifters with switch-gate loads
+     - gap, advance, edge and strobe lead at the switch gates, at the supply crossings
+   * - control_shifter
+     - one trim line through its control shifter into the data gates of a phase-1 latch,
+       driven through 1 kohm with a 0.5 ns edge
+     - ``delay_ns``, the slower of both outputs and both edges, at the supply crossings
 
 Noise estimate
 --------------
