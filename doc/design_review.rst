@@ -67,9 +67,9 @@ reviewed in the same way and added T1 to T4. Where a finding is not covered yet,
      - Four corners of every bench, ten trim samples and the faults need about 420 CPU minutes.
      - serious
      - Benches kept short, the drift bench loads a code instead of searching.
-     - The README's run line gives the wall time and CPU minutes of the last whole run: 44
-       minutes and 329 CPU minutes on 8 cores for commit 841b7bb, over the 200 of the plan; the
-       pending list holds it as ``cpu_budget``.
+     - The README's run line gives the wall time and CPU minutes of the last whole run, and
+       ``doc/verification.rst`` tables each bench's share. It is still over the 200 of the plan;
+       the pending list holds it as ``cpu_budget``.
    * - R8
      - 40 V/us per side into 6.6 pF needs an OTA of 1.06 mA.
      - moderate
@@ -153,9 +153,12 @@ reviewed in the same way and added T1 to T4. Where a finding is not covered yet,
      - Function, gain, trim and start-up stop with 'timestep too small' at ff_cold, and so does
        one mismatch sample of the trim bench.
      - serious
-     - Not fixed yet. Looser tolerances were tried as a way to save CPU time and stopped more
-       runs (``doc/failures.rst``, whole run over its CPU budget).
-     - The whole run. Each row that stops stands in the pending list with its figures.
+     - No change aimed at it. After the device and bench changes for L7, no transistor bench
+       stopped at any corner or mismatch sample, though the cause of the first diverged Newton
+       iterate is still not found (``doc/failures.rst``, time step collapse). Looser tolerances
+       were tried to save CPU time and stopped more runs.
+     - The whole run: function, gain, trim and start-up measured at ff_cold and in all ten
+       mismatch samples (``bash .ci/run`` of commits 87d86fb and cef8154).
    * - L7
      - The whole run took 288 CPU minutes, half of it in the trim bench's 14 runs, past what a
        2-core machine finishes in CI's 120 minutes.
@@ -163,7 +166,9 @@ reviewed in the same way and added T1 to T4. Where a finding is not covered yet,
      - Fewer devices in the trim array and the trim and polarity shifters, shorter benches and
        a trim search that starts at the end of the start-up hold (``doc/failures.rst``, whole
        run over its CPU budget).
-     - The last whole run's CPU minutes, tabled by bench in ``doc/verification.rst``.
+     - The last whole run's CPU minutes, tabled by bench in ``doc/verification.rst``: from 329
+       to 209 CPU minutes, still over the plan's 200 and the 180 that a 2-core machine needs
+       (pending ``cpu_budget``).
    * - L8
      - The noise estimate leaves out the trim plates on X and the OTA gate, no test catches a
        factor of 2 in its referral, and no bench applies an input common mode away from VCM.

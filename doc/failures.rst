@@ -94,8 +94,8 @@ from 0.9 V to VCM, because its refresh capacitors (100 fF) were small against th
 capacitors (300 fF). With 600 fF refresh and 200 fF sensing capacitors a quarter of the
 common-mode error remains after each cycle, and the common mode is within 2 mV in four cycles.
 
-Time step collapse (open)
--------------------------
+Time step collapse
+------------------
 
 Some whole-stage transients stop with "timestep too small" and name AVDD. What was seen, on the
 gain bench at tt (stop at 0.7606 us):
@@ -116,16 +116,21 @@ gain bench at tt (stop at 0.7606 us):
   no NaN, and no node of that point is beyond the rails.
 
 The sign-off options now carry ``trtol=1`` (shorter steps through the clock edges) with KLU,
-and the fixture rshunt 1e12; with them the function bench at tt and ss_cold, the gain bench at tt and the
-settle bench at tt and ss_cold run through. In the whole run of commit 841b7bb five runs still
-stop: function, gain, trim and startup at ff_cold (5.26, 1.26, 6.76 and 3.26 us) and mismatch
-sample 3 of the trim bench at tt (0.30 us). The divergence itself moves with any change of the deck or
-the options: KLU, the trapezoidal
-method, gmin 1e-10, abstol 1e-10 with vntol 1e-5 and a larger maximum step moved the stop to
-another time or deck; rshunt 1e12, ideal resistors in place of rppd, kit copies with the MOS
-impact-ionisation switch off, tighter charge tolerance (chgtol 1e-16) and tighter truncation
-control (trtol 1) each let some failing runs through. The cause of the first divergence is
-still open, and the rows whose benches stop are in the pending list with it.
+and the fixture rshunt 1e12. In the whole run of commit 841b7bb five runs still stopped:
+function, gain, trim and startup at ff_cold (5.26, 1.26, 6.76 and 3.26 us) and mismatch sample 3
+of the trim bench at tt (0.30 us). After the changes described under "Whole run over its CPU
+budget" below, which took devices out of the trim array and the trim shifters and shortened the
+benches, none of those stops again and every transistor bench runs through at every corner and
+sample (whole runs of commits 87d86fb and cef8154). No change was aimed at the collapse, and its
+cause is still open: the divergence moves with any change of the deck or the options. KLU, the
+trapezoidal method, gmin 1e-10, abstol 1e-10 with vntol 1e-5 and a larger maximum step moved the
+stop to another time or deck; rshunt 1e12, ideal resistors in place of rppd, kit copies with the
+MOS impact-ionisation switch off, tighter charge tolerance (chgtol 1e-16) and tighter truncation
+control (trtol 1) each let some failing runs through. Looser ones stopped runs that the sign-off
+options took through: chgtol 1e-13 and a maximum step of 10 ns on the power bench
+(and chgtol 1e-13 on the trim bench as well), while a maximum step of 2 ns stopped the power
+bench at ss_cold. One clocks run stopped in the same
+way (see "Control shifter in the clocks bench" below).
 
 Drift deck with three runs of the co-simulated controller
 ---------------------------------------------------------
@@ -170,8 +175,9 @@ for each of about 10,000 Newton iterations, and the iteration count did not move
 ``itl4`` (no rejected Newton solves), so the cost is the number of MOS devices times the number
 of time points. Looser tolerances cut the time points but each stopped some runs on the time step
 collapse: ``chgtol=1e-13`` (35% fewer iterations) stopped the power bench at tt after 1.25 us and
-the trim bench at tt and ff_cold, and ``trtol=7`` stopped the power bench at ss_cold and
-ff_cold. They were not taken. Three changes were taken instead:
+the trim bench at tt and ff_cold, ``trtol=7`` with a maximum step of 10 ns or with reltol 3e-4
+stopped the power bench at ss_cold or ff_cold, and a maximum step of 2 ns (8% fewer iterations)
+stopped it at ss_cold. None of them was taken, and these changes were made instead:
 
 - The trim and polarity lines feed only the 2 fF data gates of the phase-1 latches, and had the
   18-device tapered shifter of the switch-gate lines. They now have a 6-device shifter
@@ -179,8 +185,8 @@ ff_cold. They were not taken. Three changes were taken instead:
 - Each trim bit had its own 14-device plate driver and a second one for its dummy plates. One
   driver now steps two shared lines, and each bit steers its plate pair or its dummy pair onto
   them with 8 switches, set in phase 1 while both lines rest at their reference levels. The
-  trim array went from 216 to 108 devices, and a Newton iteration of the whole stage from 3.8 to
-  2.9 ms.
+  trim array went from 216 to 108 devices. With both device cuts, a Newton iteration of the trim
+  bench at tt took 3.8 ms against 5.2 ms before, the two decks run side by side.
 - The two searches of a trim run take turns, one cycle each, instead of running one after the
   other. A trial is judged by the strobe one cycle after its launch and captured half a cycle
   later, so each search had an idle cycle in every step that the other now uses, and a run takes
@@ -196,6 +202,12 @@ ff_cold. They were not taken. Three changes were taken instead:
   controller was tried and dropped (design review T1): the OTA runs open loop during the hold,
   so after a long reset the outputs sit near a rail and the first trials would be judged before
   the stage has recovered.
+
+The whole run of commit cef8154 took 209 CPU minutes (28 minutes on 8 cores), with every
+transistor bench through at every corner and sample. That is still over the plan's 200 and the
+180 that a 2-core CI machine needs, so ``cpu_budget`` stays in the pending list. The trim
+bench's 14 runs are 96 of those minutes, and half of each run is the controller's wait after
+reset, which the open-loop hold needs (design review T1).
 
 Control shifter in the clocks bench
 -----------------------------------

@@ -136,3 +136,67 @@ the truncation-error control take shorter steps through the clock edges; with it
 that had stopped on a diverged Newton iterate (function at tt and ss_cold, gain and settle at
 tt) ran through; the function bench at tt took 512 s with it (doc/failures.rst, time step
 collapse).
+
+CPU time
+--------
+
+The whole ``make check`` of commit cef8154 (``bash .ci/run`` in a fresh clone with an empty
+HOME, 8 cores) took 28 minutes of wall time and 209 CPU minutes (12,554 s of user and system
+time from ``/usr/bin/time``). The plan allows 200, and a 2-core CI machine needs 180 or less to
+finish in 120 minutes, so the figure stands in the pending list as ``cpu_budget``. Each ngspice
+run uses one thread and ``signoff`` ran eight at a time on the eight cores, so the share of each
+bench below is the sum of its runs' wall times, from the first file written in each run folder
+to the last. The shares add up to 210 minutes, and the unit tests, the controller's compile
+and ``signoff`` itself take the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Simulated time of one run
+     - CPU minutes
+   * - trim
+     - 14 (4 corners, 10 mismatch samples)
+     - 11.5 us
+     - 95.7
+   * - function
+     - 4
+     - 10.5 us
+     - 24.5
+   * - settle
+     - 4
+     - 9.1 us and one ac point
+     - 24.3
+   * - startup
+     - 4, two transients each
+     - 6.6 us
+     - 24.2
+   * - gain
+     - 4
+     - 7.1 us
+     - 16.3
+   * - drift
+     - 4, two ngspice processes each
+     - 3 us
+     - 12.7
+   * - clocks
+     - 8 (supply crossings)
+     - 3.1 us, clock generator and level shifters only
+     - 6.6
+   * - stability
+     - 4
+     - ac
+     - 2.3
+   * - power
+     - 1
+     - 4.5 us
+     - 2.2
+   * - noise
+     - 4
+     - .noise
+     - 1.0
+   * - control_shifter
+     - 8 (supply crossings)
+     - 1.5 us, one shifter
+     - 0.1
