@@ -11,6 +11,7 @@ clock generator and level shifters at the switch gates
 .csparam v90={0.9*vdd}
 .csparam period={period}
 .csparam release={clock_delay+4*period}
+.csparam clock_start={clock_delay}
 
 * supplies ramp up with rst_n low, because the latches and the shifters give the
 * operating point several solutions and it fails to converge at some corners
@@ -202,23 +203,39 @@ while k <= 2
 end
 
 * start-up hold
-* both advanced lines must stay high from reset until the fourth clock rise after rst_n,
-* then p2a falls there and p1a carries on to the end of that phase 1
+* p2a must stay high from reset until the fourth clock rise after rst_n and fall there, at its
+* normal time, while p1a runs free, so both are high together in every phase 1 of the hold
+* (x tied to vcm) and p1a is low in every phase 2 of it, the last one included (c2 closes
+* the loop)
 let hold_ok = 1
-let tm_low1 = -1
-meas tran tm_low1 min v(p1a) from=100n to=$&release
 let tm_low2 = -1
 meas tran tm_low2 min v(p2a) from=100n to=$&release
-if tm_low1 < $&v90 or tm_low2 < $&v90
+if tm_low2 < $&v90
   let hold_ok = 0
 end
 let tm_drop2 = -1
 meas tran tm_drop2 when v(p2a)=$&vhalf fall=1 td=100n
-let tm_drop1 = -1
-meas tran tm_drop1 when v(p1a)=$&vhalf fall=1 td=100n
 if tm_drop2 < $&release or tm_drop2 > $&release + 30n
   let hold_ok = 0
 end
+let tm_free1 = -1
+meas tran tm_free1 when v(p1a)=$&vhalf rise=3 td=100n
+if tm_free1 < 0 or tm_free1 > $&release
+  let hold_ok = 0
+end
+let k = 0
+while k < 4
+  let tm_from = $&clock_start + k * $&period + $&period/2 + 20n
+  let tm_to = $&clock_start + (k + 1) * $&period - 10n
+  let tm_high1 = -100
+  meas tran tm_high1 max v(p1a) from=$&tm_from to=$&tm_to
+  if tm_high1 < -1 or tm_high1 > $&v10
+    let hold_ok = 0
+  end
+  let k = k + 1
+end
+let tm_drop1 = -1
+meas tran tm_drop1 when v(p1a)=$&vhalf fall=1 td=$&release
 if tm_drop1 < $&release + $&period/2 or tm_drop1 > $&release + $&period/2 + 30n
   let hold_ok = 0
 end

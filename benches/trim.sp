@@ -5,7 +5,7 @@ loicds trim run of the controller with the inputs at vcm
 .include benches/controller.spice
 
 * trim_start rises at 1.05 us, before the controller is ready, and stays high past the end of the
-* run, so the start waits pending and the searches run once from the clk rise at 5.5 us, taking
+* run, so the searches run once from the clk rise at 2.5 us, the fifth after rst_n, taking
 * turns each cycle. the first search's first trial is code 0, read at the end of that phase 2, and
 * its second is code +16 or -16, read two cycles later, which gives the offset before trim and the
 * step of one code in the same run
@@ -18,39 +18,39 @@ vload trim_load_source 0 0
 vtrim_in trim_in_source 0 0
 
 .save v(outp) v(outn) v(trim_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-.tran 1n 11.5u
+.tran 1n 8.5u
 
 .control
 run
 let vout_diff = v(outp) - v(outn)
-meas tran first_out find vout_diff at=5.999u
-meas tran second_out find vout_diff at=6.999u
-meas tran trimmed_out find vout_diff at=11.499u
-meas tran done_early find v(trim_done) at=10.9u
-meas tran done_level find v(trim_done) at=11.499u
-meas tran first_bit0 find v(code0) at=5.9u
-meas tran first_bit1 find v(code1) at=5.9u
-meas tran first_bit2 find v(code2) at=5.9u
-meas tran first_bit3 find v(code3) at=5.9u
-meas tran first_bit4 find v(code4) at=5.9u
-meas tran first_bit5 find v(code5) at=5.9u
+meas tran first_out find vout_diff at=2.999u
+meas tran second_out find vout_diff at=3.999u
+meas tran trimmed_out find vout_diff at=8.499u
+meas tran done_early find v(trim_done) at=7.9u
+meas tran done_level find v(trim_done) at=8.499u
+meas tran first_bit0 find v(code0) at=2.9u
+meas tran first_bit1 find v(code1) at=2.9u
+meas tran first_bit2 find v(code2) at=2.9u
+meas tran first_bit3 find v(code3) at=2.9u
+meas tran first_bit4 find v(code4) at=2.9u
+meas tran first_bit5 find v(code5) at=2.9u
 let first_code = (first_bit0 gt half_logic) + 2*(first_bit1 gt half_logic) + 4*(first_bit2 gt half_logic) + 8*(first_bit3 gt half_logic) + 16*(first_bit4 gt half_logic) - 32*(first_bit5 gt half_logic)
-meas tran second_bit0 find v(code0) at=6.9u
-meas tran second_bit1 find v(code1) at=6.9u
-meas tran second_bit2 find v(code2) at=6.9u
-meas tran second_bit3 find v(code3) at=6.9u
-meas tran second_bit4 find v(code4) at=6.9u
-meas tran second_bit5 find v(code5) at=6.9u
+meas tran second_bit0 find v(code0) at=3.9u
+meas tran second_bit1 find v(code1) at=3.9u
+meas tran second_bit2 find v(code2) at=3.9u
+meas tran second_bit3 find v(code3) at=3.9u
+meas tran second_bit4 find v(code4) at=3.9u
+meas tran second_bit5 find v(code5) at=3.9u
 let second_code = (second_bit0 gt half_logic) + 2*(second_bit1 gt half_logic) + 4*(second_bit2 gt half_logic) + 8*(second_bit3 gt half_logic) + 16*(second_bit4 gt half_logic) - 32*(second_bit5 gt half_logic)
-meas tran kept_bit0 find v(code0) at=11.499u
-meas tran kept_bit1 find v(code1) at=11.499u
-meas tran kept_bit2 find v(code2) at=11.499u
-meas tran kept_bit3 find v(code3) at=11.499u
-meas tran kept_bit4 find v(code4) at=11.499u
-meas tran kept_bit5 find v(code5) at=11.499u
+meas tran kept_bit0 find v(code0) at=8.499u
+meas tran kept_bit1 find v(code1) at=8.499u
+meas tran kept_bit2 find v(code2) at=8.499u
+meas tran kept_bit3 find v(code3) at=8.499u
+meas tran kept_bit4 find v(code4) at=8.499u
+meas tran kept_bit5 find v(code5) at=8.499u
 let code = (kept_bit0 gt half_logic) + 2*(kept_bit1 gt half_logic) + 4*(kept_bit2 gt half_logic) + 8*(kept_bit3 gt half_logic) + 16*(kept_bit4 gt half_logic) - 32*(kept_bit5 gt half_logic)
 if done_level lt half_logic
-  echo "error: the trim run did not end by 11.5 us"
+  echo "error: the trim run did not end by 8.5 us"
 else
   if done_early gt half_logic
     echo "error: the trim run ended before its 11 cycles"

@@ -17,29 +17,34 @@ xa1 t1 t1d dvdd dvss clock_gen_advance
 xa2 t2 t2d dvdd dvss clock_gen_advance
 xo1 p1 t1 t1d dvdd dvss clock_gen_or
 xo2 p2 t2 t2d dvdd dvss clock_gen_or
-xo1a p1a t1 hold1 dvdd dvss clock_gen_or
+xo1a p1a t1 dvss dvdd dvss clock_gen_or
 xo2a p2a t2 hold2 dvdd dvss clock_gen_or
 
 * start-up hold
-* three flops count the clk rises after rst_n and also synchronise it. hold2 is dropped
-* inside the following phase 2 and hold1 inside the phase 1 after it, so p2a falls at its
-* normal time and p1a stays high across the release. the latches open on the delayed taps
-* so that a hold never races its own phase into the or gate, and the hold2 latch is also
-* closed by clk because t2d stays high after clk rises and would release a cycle early.
+* while rst_n is low and for four cycles after, hold2 keeps 2a on, so in each phase 1 both
+* plate switches of c3 tie x to vcm, and in each phase 2 c2 closes the loop with c1 and c2
+* charged from vcm, which keeps the outputs off the rails. 1a runs free: holding it in
+* phase 2 too would leave the ota open loop with c2 on its output, and c2 would carry a
+* rail into the first free phase 1. three flops count the clk rises after rst_n and also
+* synchronise it. hold2 is dropped inside the phase 2 after the third rise, so 2a falls at
+* its normal time on the fourth; its latch opens on the delayed tap, so that a hold never
+* races its own phase into the or gate, and is also closed by clk because t2d stays high
+* after clk rises and would release a cycle early.
 xf1 dvdd q1 ck ckb rst rstn dvdd dvss clock_gen_dff
 xf2 q1 q2 ck ckb rst rstn dvdd dvss clock_gen_dff
 xf3 q2 q3 ck ckb rst rstn dvdd dvss clock_gen_dff
 xq3 request q3 dvdd dvss clock_gen_inv
 xe2 open2b t2d ckb dvdd dvss clock_gen_nand
 xe2b open2 open2b dvdd dvss clock_gen_inv
-xl2 request hold2 open2 rst dvdd dvss clock_gen_latch
-xl1 hold2 hold1 t1d rst dvdd dvss clock_gen_latch
+xl2 request hold2 open2 open2b rst dvdd dvss clock_gen_latch
 
 * comparator strobe
 * cmp_en is caught while phase 1 is high and passed on while clk is low, so the enable
-* stays put for the whole strobe even though cmp_en moves after each clk rise.
-xle1 cmp_en enable1 t1 dvss dvdd dvss clock_gen_latch
-xle2 enable1 enable2 ckb dvss dvdd dvss clock_gen_latch
+* stays put for the whole strobe even though cmp_en moves after each clk rise. each stage
+* inverts, so enable2 follows cmp_en.
+xt1b t1b t1 dvdd dvss clock_gen_inv
+xle1 cmp_en enable1b t1 t1b dvdd dvss clock_gen_keeper
+xle2 enable1b enable2 ckb ck dvdd dvss clock_gen_keeper
 xsa strobeb ck enable2 dvdd dvss clock_gen_nand
 xsb strobe strobeb dvdd dvss clock_gen_inv wn=1u wp=2u
 
@@ -101,38 +106,48 @@ xi2 y r vdd vss clock_gen_inv wn=0.3u wp=0.6u
 cw r vss 2f
 .ends clock_gen_advance
 
-.subckt clock_gen_latch d q en set vdd vss
-xenb enb en vdd vss clock_gen_inv
+* storage nodes are held by a weak inverter that the pass gate overdrives: 0.15 um wide and
+* 1 um long, it sinks or sources under a tenth of what the pass gate and its driver do at
+* ss -40 C with 1.08 V, and it drops the clocked feedback gate of a static latch.
+
+* latch with set, open while en is high; q follows d, and set forces q high
+.subckt clock_gen_latch d q en enb set vdd vss
 xtp d enb l vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xtn d en l vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xx x l set vdd vss clock_gen_nor
-xfp fb x vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xfn fb x vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xgp fb en l vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xgn fb enb l vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xkp l x vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
+xkn l x vss vss sg13_lv_nmos w=0.15u l=1u ng=1
 xq q x vdd vss clock_gen_inv
 cwl l vss 1f
 cwx x vss 1f
 .ends clock_gen_latch
 
+* inverting latch, open while en is high; qb is the inverse of d
+.subckt clock_gen_keeper d qb en enb vdd vss
+xtp d enb l vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xtn d en l vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xi qb l vdd vss clock_gen_inv
+xkp l qb vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
+xkn l qb vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+cwl l vss 1f
+cwq qb vss 1f
+.ends clock_gen_keeper
+
+* flop on the rise of ck with asynchronous reset, q low while rst is high
 .subckt clock_gen_dff d q ck ckb rst rstn vdd vss
 * master, open while ck is low
 xmtp d ck m vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmtn d ckb m vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmx mb m rstn vdd vss clock_gen_nand
-xmfp mf mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xmfn mf mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xmgp mf ckb m vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xmgn mf ck m vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmkp m mb vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
+xmkn m mb vss vss sg13_lv_nmos w=0.15u l=1u ng=1
 
 * slave, open while ck is high
 xstp mb ckb s vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xstn mb ck s vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsx q s rst vdd vss clock_gen_nor
-xsfp sf q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsfn sf q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsgp sf ck s vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsgn sf ckb s vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xskp s q vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
+xskn s q vss vss sg13_lv_nmos w=0.15u l=1u ng=1
 cwm m vss 1f
 cws s vss 1f
 .ends clock_gen_dff

@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
 plan. Each finding below gives the failing case, its severity, the fix taken and the bench, test
 or run that covers it. A second review of the plan added cases S1 to S4, and the review of the first whole stage at
 the typical corner added L1 to L8. The interleaved trim search, which changed the plan, was
-reviewed in the same way and added T1 to T4. Where a finding is not covered yet, the row says so.
+reviewed in the same way and added T1 to T4, and so was the start-up hold of 2a alone with the
+two-cycle wait, which added H1 to H3. Where a finding is not covered yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +21,9 @@ reviewed in the same way and added T1 to T4. Where a finding is not covered yet,
      - X has no DC path and C3 restores its common mode with an 11-cycle time constant, so the
        input pair stays cut off for microseconds after power-up.
      - serious
-     - The clock generator holds phases 1a and 2a on together while RST_N is low and for four
-       cycles after it rises, which ties X to VCM through the C3 plate switches.
+     - The clock generator holds phase 2a on while RST_N is low and for four cycles after it
+       rises, so 1a and 2a are on together in every phase 1 and tie X to VCM through the C3
+       plate switches. 1a runs free, so C2 closes the loop in every phase 2 of the hold.
      - ``startup`` bench, X started at either rail with RST_N low through the supply ramp:
        2.5 us at tt, ss_hot and ss_cold on the schematic; at ff_cold the run stops on the
        time step collapse (pending).
@@ -103,11 +105,11 @@ reviewed in the same way and added T1 to T4. Where a finding is not covered yet,
      - A trim started just after reset is judged while X is still tied to VCM and the OTA is
        open loop, and a wrong code is stored.
      - serious
-     - The controller holds a TRIM_START pending until ten cycles after reset (its two-flop
-       synchroniser and a wait of eight cycles), six cycles past the end of the four-cycle hold
-       (see also T1).
+     - The controller launches no trial before the fifth CLK rise after RST_N (its two-flop
+       reset synchroniser and a wait of two cycles), one cycle after the four-cycle hold, so the
+       first trial is used in a valid phase 2 (see T1 and H1).
      - ``trim`` bench asserts TRIM_START before the controller is ready and reads the first
-       trial. A test of a start together with reset release belongs to the logic bench, which
+       trial at 3.0 us. A test of a start together with reset release belongs to the logic bench, which
        is not built yet.
    * - S4
      - A TRIM_START held high past TRIM_DONE restarts the search while the tester reads the code.
@@ -182,10 +184,15 @@ reviewed in the same way and added T1 to T4. Where a finding is not covered yet,
        gives the first valid sample five cycles after the release. An Icarus run with a
        behavioural stage held at a rail kept code +17 or -17 whatever the offset.
      - serious
-     - The wait stays at eight cycles, so the first trial is launched at the eleventh CLK rise
-       after RST_N. The interleaving alone shortens the run.
-     - ``trim`` bench reads its first trial at 6.0 us. No bench starts a trim with the outputs
-       at a rail yet.
+     - The hold no longer leaves the OTA open loop in phase 2. Only 2a is held, so C2 closes the
+       loop in every phase 2 of the hold with C1 and C2 emptied to VCM in the phase 1 before,
+       and the outputs stay off the rails for any length of reset. The first phase 2 after the
+       first free phase 1 is valid, and the wait is two cycles, so the first trial is launched at
+       the fifth CLK rise after RST_N.
+     - ``trim`` bench at tt on one mismatch sample (300 ns reset): +7.8 mV at the end of each
+       held phase 2 and +60 uV at the end of the first free one, against +30 uV in steady
+       state. The ``trim`` bench reads its first trial at 3.0 us at every corner and sample.
+       No bench starts a trim with the outputs at a rail yet.
    * - T2
      - The plan's trim section still describes the searches one after the other with a SETTLE
        parameter, which the controller no longer has.
@@ -204,3 +211,33 @@ reviewed in the same way and added T1 to T4. Where a finding is not covered yet,
      - minor
      - The note gives both codes and the cause (a tie made a whole step by the flooring, L2).
      - ``trim`` bench at every corner and mismatch sample.
+   * - H1
+     - The hold check of the clocks bench looked only at the first three cycles of 1a, so a
+       generator that held 1a in the last phase 2 of the hold passed with ``hold_ok`` 1. That is
+       the case in which the OTA runs open loop with C2 on its output and the first free
+       phase 1 starts from a rail.
+     - moderate
+     - The check requires 1a low in each of the four phases 2 of the hold and its first fall
+       after the release at its normal time.
+     - ``clocks`` bench at every supply crossing. The generator with a latch that holds 1a from
+       the phase 1 after the third rise gives ``hold_ok`` 0 at ss_cold, -40 C.
+   * - H2
+     - With the wait of two cycles a start held from reset reaches the controller as ready
+       rises, so its pending flag is never set and the trim bench no longer exercises it.
+     - minor
+     - The flag stays for a longer wait, and the controller and the bench say so.
+     - Not covered yet. The logic bench, which is not built, is where a start before ready
+       with a longer wait belongs.
+   * - H3
+     - Not a fault. By charge balance the first free phase 1 leaves (C1 + C2 + Cx) Vos on X
+       whatever came before, so the first free phase 2 is valid while that phase 1 stays in
+       range, which holds up to about 100 mV of OTA offset. With an offset of 30 mV in series
+       with one OTA input the held phase 1 reaches the rails at ss_cold and ff_cold, each held
+       phase 2 recovers inside the phase, and the first free phase 2 is within 121 uV of the
+       later ones' 107 uV at ff_cold. RST_N within about 0.2 ns of a CLK rise can be counted by
+       one of the clock generator and the controller and not the other; the first trial then
+       falls in the first free phase 2.
+     - none
+     - The review's own runs, outside the project: trim deck with the code at 0 and an offset
+       source in one OTA input at ss_cold, ss_hot and ff_cold, and the clocks bench with RST_N
+       moved around a CLK rise at ss_cold. No bench of the project applies an OTA offset yet.

@@ -37,13 +37,14 @@ Test fixture
 
 The supplies ramp from zero in every bench because the operating point of the whole stage does
 not converge: the latches have several solutions and the X nodes have no DC path. The start-up
-hold of the clock generator then ties X to VCM, as it does on silicon.
+hold of the clock generator then ties X to VCM in every phase 1, as it does on silicon.
 
 Figures are read from the stage outputs 1 ns before CLK rises, at the end of phase 2. RST_N
 rises at 0.3 us, the start-up hold ends at the fourth CLK rise after it (2.0 us), and the first
 valid output is the phase 2 that ends at 2.5 us. The function and drift benches read their first
 figures from the second valid sample and the gain and settle benches from the third. The trim
-bench reads its first trial at 6.0 us, after the controller's wait (design review T1). The function bench drives a staircase that follows a full-scale sine and is held through each phase
+bench reads its first trial at 3.0 us, the second valid sample, after the controller's wait of
+two cycles. The function bench drives a staircase that follows a full-scale sine and is held through each phase
 2, as a tester's DAC gives it, so the closed loop's tracking delay of a moving input does not
 enter the figure.
 
@@ -71,7 +72,7 @@ Benches
      - .noise of the phase-1 and phase-2 networks at 105 C
      - ``input_uvrms`` and its terms
    * - trim
-     - inputs at VCM, a whole run of the controller from the CLK rise at 5.5 us, 11.5 us in all
+     - inputs at VCM, a whole run of the controller from the CLK rise at 2.5 us, 8.5 us in all
      - ``offset_mv`` after the run, ``untrimmed_mv`` from the first trial (code 0),
        ``step_mv`` of one code from the first search's second trial (code +16 or -16) against
        its first, ``code`` kept

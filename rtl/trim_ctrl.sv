@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module trim_ctrl #(
-    parameter int READY_CYCLES = 8
+    parameter int READY_CYCLES = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -54,11 +54,12 @@ module trim_ctrl #(
     else decision <= cmp_out;
 
   // start-up wait
-  // the clock generator ties x to vcm until the fourth clk rise after reset while the ota
-  // runs open loop, so after a long reset the outputs sit near a rail with c2 and c3
-  // charged to them, and the stage needs about five more cycles to store its offset.
-  // the reset synchroniser takes two rises and this wait eight more, which puts the first
-  // trial at the eleventh rise after reset
+  // the clock generator holds 2a until the fourth clk rise after reset, and the first phase 2
+  // after the phase 1 that follows is the first valid sample. the reset synchroniser takes two
+  // rises and this wait two more, so the first trial is launched on the fifth rise and used in
+  // the second valid phase 2, or in the first if the clock generator saw reset one rise later
+  // a start held from reset reaches start_edge on the fourth rise, as ready rises, so it
+  // launches on the fifth; start_pending keeps an earlier start only for a longer wait
   logic [READY_WIDTH-1:0] ready_count;
   logic                   ready;
   logic                   start_pending;
