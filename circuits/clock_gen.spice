@@ -36,15 +36,13 @@ xf3 q2 q3 ck ckb rst rstn dvdd dvss clock_gen_dff
 xq3 request q3 dvdd dvss clock_gen_inv
 xe2 open2b t2d ckb dvdd dvss clock_gen_nand
 xe2b open2 open2b dvdd dvss clock_gen_inv
-xl2 request hold2 open2 open2b rst dvdd dvss clock_gen_latch
+xl2 request hold2 open2 rst dvdd dvss clock_gen_latch
 
 * comparator strobe
 * cmp_en is caught while phase 1 is high and passed on while clk is low, so the enable
-* stays put for the whole strobe even though cmp_en moves after each clk rise. each stage
-* inverts, so enable2 follows cmp_en.
-xt1b t1b t1 dvdd dvss clock_gen_inv
-xle1 cmp_en enable1b t1 t1b dvdd dvss clock_gen_keeper
-xle2 enable1b enable2 ckb ck dvdd dvss clock_gen_keeper
+* stays put for the whole strobe even though cmp_en moves after each clk rise.
+xle1 cmp_en enable1 t1 dvss dvdd dvss clock_gen_latch
+xle2 enable1 enable2 ckb dvss dvdd dvss clock_gen_latch
 xsa strobeb ck enable2 dvdd dvss clock_gen_nand
 xsb strobe strobeb dvdd dvss clock_gen_inv wn=1u wp=2u
 
@@ -106,48 +104,38 @@ xi2 y r vdd vss clock_gen_inv wn=0.3u wp=0.6u
 cw r vss 2f
 .ends clock_gen_advance
 
-* storage nodes are held by a weak inverter that the pass gate overdrives: 0.15 um wide and
-* 1 um long, it sinks or sources under a tenth of what the pass gate and its driver do at
-* ss -40 C with 1.08 V, and it drops the clocked feedback gate of a static latch.
-
-* latch with set, open while en is high; q follows d, and set forces q high
-.subckt clock_gen_latch d q en enb set vdd vss
+.subckt clock_gen_latch d q en set vdd vss
+xenb enb en vdd vss clock_gen_inv
 xtp d enb l vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xtn d en l vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xx x l set vdd vss clock_gen_nor
-xkp l x vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
-xkn l x vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+xfp fb x vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xfn fb x vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xgp fb en l vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgn fb enb l vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xq q x vdd vss clock_gen_inv
 cwl l vss 1f
 cwx x vss 1f
 .ends clock_gen_latch
 
-* inverting latch, open while en is high; qb is the inverse of d
-.subckt clock_gen_keeper d qb en enb vdd vss
-xtp d enb l vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xtn d en l vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xi qb l vdd vss clock_gen_inv
-xkp l qb vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
-xkn l qb vss vss sg13_lv_nmos w=0.15u l=1u ng=1
-cwl l vss 1f
-cwq qb vss 1f
-.ends clock_gen_keeper
-
-* flop on the rise of ck with asynchronous reset, q low while rst is high
 .subckt clock_gen_dff d q ck ckb rst rstn vdd vss
 * master, open while ck is low
 xmtp d ck m vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmtn d ckb m vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmx mb m rstn vdd vss clock_gen_nand
-xmkp m mb vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
-xmkn m mb vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+xmfp mf mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xmfn mf mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmgp mf ckb m vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xmgn mf ck m vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * slave, open while ck is high
 xstp mb ckb s vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xstn mb ck s vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsx q s rst vdd vss clock_gen_nor
-xskp s q vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
-xskn s q vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+xsfp sf q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xsfn sf q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsgp sf ck s vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xsgn sf ckb s vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 cwm m vss 1f
 cws s vss 1f
 .ends clock_gen_dff

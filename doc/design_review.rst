@@ -219,8 +219,10 @@ two-cycle wait, which added H1 to H3. Where a finding is not covered yet, the ro
      - moderate
      - The check requires 1a low in each of the four phases 2 of the hold and its first fall
        after the release at its normal time.
-     - ``clocks`` bench at every supply crossing. The generator with a latch that holds 1a from
-       the phase 1 after the third rise gives ``hold_ok`` 0 at ss_cold, -40 C.
+     - ``clocks`` bench at every supply crossing. A one-off run at ss_cold and -40 C of a
+       generator with a latch added that holds 1a from the phase 1 after the third rise gave
+       ``hold_ok`` 0. That generator had the weak-feedback cells of ``doc/failures.rst``, not the
+       present ones.
    * - H2
      - With the wait of two cycles a start held from reset reaches the controller as ready
        rises, so its pending flag is never set and the trim bench no longer exercises it.
@@ -238,6 +240,7 @@ two-cycle wait, which added H1 to H3. Where a finding is not covered yet, the ro
        one of the clock generator and the controller and not the other; the first trial then
        falls in the first free phase 2.
      - none
-     - The review's own runs, outside the project: trim deck with the code at 0 and an offset
-       source in one OTA input at ss_cold, ss_hot and ff_cold, and the clocks bench with RST_N
-       moved around a CLK rise at ss_cold. No bench of the project applies an OTA offset yet.
+     - The review's own runs, outside the project, with the weak-feedback cells of the clock
+       generator (``doc/failures.rst``): trim deck with the code at 0 and an offset source in
+       one OTA input at ss_cold, ss_hot and ff_cold, and the clocks bench with RST_N moved
+       around a CLK rise at ss_cold. No bench of the project applies an OTA offset yet.

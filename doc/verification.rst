@@ -84,7 +84,8 @@ Benches
      - loop-gain probes in both phases, the CMFB loop and each booster loop
      - ``ota_pm_deg``, ``cmfb_pm_deg``, OTA gain at the ends of the swing
    * - startup
-     - supplies from zero with RST_N low, X started at either rail
+     - supplies from zero with RST_N low, X started at either rail, read once a cycle for six
+       cycles after RST_N rises
      - ``settle_us``, time after RST_N rises until the outputs are within 1 mV and X within
        5 mV of their final values
    * - power
