@@ -5,7 +5,7 @@ loicds function, 16 samples of a slow full-scale sine
 .include benches/static_controls.spice
 
 .param trst=300n ramp=200n
-.param first_time=3u
+.param first_time=2.5u
 .csparam first_sample={first_time}
 
 * full-scale sine held through each phase 2, from -fs to +fs over the 16 samples; each level
@@ -47,7 +47,7 @@ vinn sinn 0 pwl(0 0 {ramp} {vdd/2-level(0)}
 + {change(15)} {vdd/2-level(14)} {change(15)+5n} {vdd/2-level(15)})
 
 .save v(outp) v(outn) v(sinp) v(sinn)
-.tran 1n 10.5u 2.9u
+.tran 1n 10u 2.4u
 
 .control
 run

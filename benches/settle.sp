@@ -10,32 +10,32 @@ loicds settling of full-scale output steps of both signs
 .param trst=300n ramp=200n
 .param mid={vdd/2} high={vdd/2+0.2} low={vdd/2-0.2}
 
-* 0 to +fs for sample 8, back to 0 for sample 13, 0 to -fs for sample 14; each step lands during
+* 0 to +fs for sample 6, back to 0 for sample 11, 0 to -fs for sample 12; each step lands during
 * phase 1, and each step is read against the same output four samples later
-vinp sinp 0 pwl(0 0 {ramp} {mid} 3.55u {mid} 3.555u {high} 6.05u {high} 6.055u {mid} 6.55u {mid} 6.555u {low})
-vinn sinn 0 pwl(0 0 {ramp} {mid} 3.55u {mid} 3.555u {low} 6.05u {low} 6.055u {mid} 6.55u {mid} 6.555u {high})
+vinp sinp 0 pwl(0 0 {ramp} {mid} 2.55u {mid} 2.555u {high} 5.05u {high} 5.055u {mid} 5.55u {mid} 5.555u {low})
+vinn sinn 0 pwl(0 0 {ramp} {mid} 2.55u {mid} 2.555u {low} 5.05u {low} 5.055u {mid} 5.55u {mid} 5.555u {high})
 
 .save v(outp) v(outn) v(goutp) v(goutn) v(gxp) v(gxn)
-.tran 1n 9.1u 3.4u
+.tran 1n 8.1u 2.4u
 
 .control
 run
 let vout_diff = v(outp) - v(outn)
-meas tran s7 find vout_diff at=3.499u
-meas tran s8 find vout_diff at=3.999u
+meas tran s5 find vout_diff at=2.499u
+meas tran s6 find vout_diff at=2.999u
+meas tran s10 find vout_diff at=4.999u
+meas tran s11 find vout_diff at=5.499u
 meas tran s12 find vout_diff at=5.999u
-meas tran s13 find vout_diff at=6.499u
-meas tran s14 find vout_diff at=6.999u
-meas tran s18 find vout_diff at=8.999u
+meas tran s16 find vout_diff at=7.999u
 let before = vector(2)
 let after = vector(2)
 let settled = vector(2)
-let before[0] = s7
-let after[0] = s8
-let settled[0] = s12
-let before[1] = s13
-let after[1] = s14
-let settled[1] = s18
+let before[0] = s5
+let after[0] = s6
+let settled[0] = s10
+let before[1] = s11
+let after[1] = s12
+let settled[1] = s16
 setplot new
 let index = vector(2)
 let before = tran1.before

@@ -14,10 +14,10 @@ vinn sinn 0 pwl(0 0 {ramp} {vdd/2-0.05})
 
 .ic v(xdut.xcore.xp)={xstart} v(xdut.xcore.xn)={xstart}
 .save v(adcp) v(adcn) v(xdut.xcore.xp) v(xdut.xcore.xn)
-.tran 1n 4.65u
+.tran 1n 4.15u
 
 .control
-let count = 6
+let count = 5
 let runs = 0
 while runs < 2
   if runs = 1
@@ -44,7 +44,7 @@ while runs < 2
   let runs = runs + 1
 end
 setplot new
-let index = vector(6)
+let index = vector(5)
 let sample_us = (index + 1) * 0.5
 let low_out = tran1.output
 let low_xp = tran1.x_p

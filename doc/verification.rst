@@ -41,8 +41,8 @@ hold of the clock generator then ties X to VCM in every phase 1, as it does on s
 
 Figures are read from the stage outputs 1 ns before CLK rises, at the end of phase 2. RST_N
 rises at 0.3 us, the start-up hold ends at the fourth CLK rise after it (2.0 us), and the first
-valid output is the phase 2 that ends at 2.5 us. The function and drift benches read their first
-figures from the second valid sample and the gain and settle benches from the third. The trim
+valid output is the phase 2 that ends at 2.5 us. The function and settle benches read their first
+figures from that sample and the gain and drift benches from the second. The trim
 bench reads its first trial at 3.0 us, the second valid sample, after the controller's wait of
 two cycles. The function bench drives a staircase that follows a full-scale sine and is held through each phase
 2, as a tester's DAC gives it, so the closed loop's tracking delay of a moving input does not
