@@ -36,13 +36,14 @@ xf3 q2 q3 ck ckb rst rstn dvdd dvss clock_gen_dff
 xq3 request q3 dvdd dvss clock_gen_inv
 xe2 open2b t2d ckb dvdd dvss clock_gen_nand
 xe2b open2 open2b dvdd dvss clock_gen_inv
-xl2 request hold2 open2 open2b rst dvdd dvss clock_gen_latch
+xl2 request hold2 open2 rst dvdd dvss clock_gen_latch
 
 * comparator strobe
-* cmp_en is caught while clk is high and passed on while clk is low, by a flop on the clk fall,
-* so the enable stays put for the whole strobe even though cmp_en moves after each clk rise
-xfe cmp_en enable ckb ck dvss dvdd dvdd dvss clock_gen_dff
-xsa strobeb ck enable dvdd dvss clock_gen_nand
+* cmp_en is caught while phase 1 is high and passed on while clk is low, so the enable
+* stays put for the whole strobe even though cmp_en moves after each clk rise.
+xle1 cmp_en enable1 t1 dvss dvdd dvss clock_gen_latch
+xle2 enable1 enable2 ckb dvss dvdd dvss clock_gen_latch
+xsa strobeb ck enable2 dvdd dvss clock_gen_nand
 xsb strobe strobeb dvdd dvss clock_gen_inv wn=1u wp=2u
 
 * estimated wire loads
@@ -103,7 +104,8 @@ xi2 y r vdd vss clock_gen_inv wn=0.3u wp=0.6u
 cw r vss 2f
 .ends clock_gen_advance
 
-.subckt clock_gen_latch d q en enb set vdd vss
+.subckt clock_gen_latch d q en set vdd vss
+xenb enb en vdd vss clock_gen_inv
 xtp d enb l vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xtn d en l vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xx x l set vdd vss clock_gen_nor

@@ -61,7 +61,7 @@ Benches
      - 16 held levels of a full-scale sine
      - ``error_pct_fs``, the worst deviation from 4 x input after the mean offset is removed
    * - gain
-     - +FS and -FS settled, then alternating every sample from 5.0 us
+     - +FS and -FS settled, then alternating every sample from 4.5 us
      - ``error_pct``, the worst slope against 4
    * - settle
      - 0 to +FS, back to 0 and then 0 to -FS, each step landing in phase 1
