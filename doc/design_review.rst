@@ -160,17 +160,20 @@ two-cycle wait, which added H1 to H3. Where a finding is not covered yet, the ro
        iterate is still not found (``doc/failures.rst``, time step collapse). Looser tolerances
        were tried to save CPU time and stopped more runs.
      - The whole run: function, gain, trim and start-up measured at ff_cold and in all ten
-       mismatch samples (``bash .ci/run`` of commits 87d86fb and cef8154).
+       mismatch samples (``bash .ci/run`` of commits 87d86fb, cef8154 and c5e104e). Two clock
+       generator changes in between brought the collapse back in other runs and were undone
+       (``doc/failures.rst``).
    * - L7
      - The whole run took 288 CPU minutes, half of it in the trim bench's 14 runs, past what a
        2-core machine finishes in CI's 120 minutes.
      - serious
-     - Fewer devices in the trim array and the trim and polarity shifters, shorter benches and
-       a trim search that starts at the end of the start-up hold (``doc/failures.rst``, whole
-       run over its CPU budget).
+     - Fewer devices in the trim array and the trim and polarity shifters, a start-up hold that
+       leaves the first free phase 2 valid, so the trim search starts one cycle after it, and
+       benches that read from the first valid samples (``doc/failures.rst``, whole run over its
+       CPU budget).
      - The last whole run's CPU minutes, tabled by bench in ``doc/verification.rst``: from 329
-       to 209 CPU minutes, still over the plan's 200 and the 180 that a 2-core machine needs
-       (pending ``cpu_budget``).
+       to 164 CPU minutes (commit c5e104e), within the 180 that a 2-core machine needs. The
+       extracted core and the benches still to come are not in that figure.
    * - L8
      - The noise estimate leaves out the trim plates on X and the OTA gate, no test catches a
        factor of 2 in its referral, and no bench applies an input common mode away from VCM.

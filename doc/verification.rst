@@ -143,14 +143,15 @@ collapse).
 CPU time
 --------
 
-The whole ``make check`` of commit cef8154 (``bash .ci/run`` in a fresh clone with an empty
-HOME, 8 cores) took 28 minutes of wall time and 209 CPU minutes (12,554 s of user and system
-time from ``/usr/bin/time``). The plan allows 200, and a 2-core CI machine needs 180 or less to
-finish in 120 minutes, so the figure stands in the pending list as ``cpu_budget``. Each ngspice
-run uses one thread and ``signoff`` ran eight at a time on the eight cores, so the share of each
-bench below is the sum of its runs' wall times, from the first file written in each run folder
-to the last. The shares add up to 210 minutes, and the unit tests, the controller's compile
-and ``signoff`` itself take the rest.
+The whole ``make check`` of commit c5e104e (``bash .ci/run`` in a fresh clone with an empty
+HOME, 8 cores) took 21 minutes of wall time and 164 CPU minutes (9,824 s of user and system
+time from ``/usr/bin/time``), within the plan's 200 and the 180 that a 2-core CI machine needs
+to finish in 120 minutes. Each ngspice run uses one thread and ``signoff`` ran eight at a time
+on the eight cores, so the share of each bench below is the sum of its runs' wall times, from
+the first file written in each run folder to the last. The shares add up to 164 minutes, and
+the unit tests, the controller's compile and ``signoff`` itself take the rest. The trim, drift and clocks
+benches, unchanged between the whole runs of commits bfe75ae and c5e104e, took 16, 12 and 25%
+less CPU time in the second, so a whole run's CPU time moves by that much on this machine.
 
 .. list-table::
    :header-rows: 1
@@ -161,36 +162,36 @@ and ``signoff`` itself take the rest.
      - CPU minutes
    * - trim
      - 14 (4 corners, 10 mismatch samples)
-     - 11.5 us
-     - 95.7
-   * - function
-     - 4
-     - 10.5 us
-     - 24.5
+     - 8.5 us
+     - 66.6
    * - settle
      - 4
-     - 9.1 us and one ac point
-     - 24.3
+     - 8.1 us and one ac point
+     - 22.6
+   * - function
+     - 4
+     - 10.0 us
+     - 21.2
    * - startup
      - 4, two transients each
-     - 6.6 us
-     - 24.2
+     - 4.15 us
+     - 15.2
    * - gain
      - 4
-     - 7.1 us
-     - 16.3
+     - 6.6 us
+     - 14.1
    * - drift
      - 4, two ngspice processes each
      - 3 us
-     - 12.7
+     - 12.0
    * - clocks
      - 8 (supply crossings)
      - 3.1 us, clock generator and level shifters only
-     - 6.6
+     - 6.7
    * - stability
      - 4
      - ac
-     - 2.3
+     - 2.4
    * - power
      - 1
      - 4.5 us
@@ -198,7 +199,7 @@ and ``signoff`` itself take the rest.
    * - noise
      - 4
      - .noise
-     - 1.0
+     - 0.9
    * - control_shifter
      - 8 (supply crossings)
      - 1.5 us, one shifter

@@ -15,25 +15,25 @@ CLK, TRIM_START, TRIM_LOAD, TRIM_IN -> [ trim controller ] <- CMP_OUT ; TRIM[5:0
 
 Every figure below comes from the schematic (transistors with estimated wire loads). Nothing is drawn or extracted yet, and the model is not built. The table is the `spec/table.md` that the last whole run wrote, copied unchanged.
 
-Run: commit cef8154, `bash .ci/run` in a fresh clone with an empty HOME, started 2026-12-24 18:15 UTC, wall time 28 minutes, 209 CPU minutes (user and system time of the whole run, from `/usr/bin/time`) on 8 cores, last line `SIGNOFF OPEN` with every failing item on the pending list. The CPU minutes are over the plan's 200 and the 180 that a 2-core CI machine needs; the pending list holds that as `cpu_budget`, and `doc/verification.rst` tables each bench's share.
+Run: commit c5e104e, `bash .ci/run` in a fresh clone with an empty HOME, started 2026-12-24 23:00 UTC, wall time 21 minutes, 164 CPU minutes (9,824 s of user and system time of the whole run, from `/usr/bin/time`) on 8 cores, last line `SIGNOFF OPEN` with every failing item on the pending list. That is within the plan's 200 CPU minutes and the 180 that a 2-core CI machine needs, and `doc/verification.rst` tables each bench's share.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sampled output against 4 x input, offset removed, typical corner | at most 0.5 | 0.0023656 | % | tt | 0.0023656 | 0.0023656 | met on the schematic |
-| Sampled output against 4 x input, offset removed | at most 0.5 | 0.0032039 | % | ss_hot | 0.00088789 | 0.0032039 | met on the schematic |
-| Closed-loop gain error | at most 0.3 | 0.0027812 | % | tt | 0.00078125 | 0.0027812 | met on the schematic |
-| Error of a 1.6 V differential output step at the end of phase 2, 2 MS/s | at most 0.05 | 0.0033751 | % | ss_hot | 0.0003125 | 0.0033751 | met on the schematic |
+| Sampled output against 4 x input, offset removed, typical corner | at most 0.5 | 0.0027902 | % | tt | 0.0027902 | 0.0027902 | met on the schematic |
+| Sampled output against 4 x input, offset removed | at most 0.5 | 0.0037414 | % | ss_hot | 0.001202 | 0.0037414 | met on the schematic |
+| Closed-loop gain error | at most 0.3 | 0.00275 | % | tt | 0.0008125 | 0.00275 | met on the schematic |
+| Error of a 1.6 V differential output step at the end of phase 2, 2 MS/s | at most 0.05 | 0.0034376 | % | ss_hot | 0.000375 | 0.0034376 | met on the schematic |
 | Input-referred noise over Nyquist at 105 C, estimate from .noise and kT/C | at most 100 | 77.51 | uV | ff_cold temp=105 | 73.74 | 77.51 | met on the schematic |
-| Input-referred offset after a trim run at the corner | at most 0.4 | 0.27701 | mV | ff_cold | 0.21915 | 0.27701 | met on the schematic |
+| Input-referred offset after a trim run at the corner | at most 0.4 | 0.27697 | mV | ff_cold | 0.21845 | 0.27697 | met on the schematic |
 | Input-referred offset left after a trim run with known input offsets near both ends of the range, the worse of the two | at most 0.4 |  | mV |  |  |  | not measured |
-| Input-referred offset after a trim run, mismatch samples | at most 0.4 | 0.25959 | mV | tt sample 8 | 0.0022954 | 0.25959 | met on the schematic |
-| Input-referred offset before trim, printed | no limit | 0.0001345 | mV | tt | 6.1261e-05 | 0.00023448 | measured on the schematic (stretch) |
-| Input-referred offset before trim, sigma of the mismatch samples | at most 3 | 0.0051596 | mV | tt, sigma of 10 samples | 0.0051596 | 0.0051596 | met on the schematic (stretch) |
-| Offset drift at a fixed code, printed | no limit | -0.014084 | uV/K | tt | -0.01428 | -0.012817 | measured on the schematic (stretch) |
+| Input-referred offset after a trim run, mismatch samples | at most 0.4 | 0.26032 | mV | tt sample 10 | 0.0038258 | 0.26032 | met on the schematic |
+| Input-referred offset before trim, printed | no limit | 0.0024072 | mV | tt | 0.0020681 | 0.0024663 | measured on the schematic (stretch) |
+| Input-referred offset before trim, sigma of the mismatch samples | at most 3 | 0.0077619 | mV | tt, sigma of 10 samples | 0.0077619 | 0.0077619 | met on the schematic (stretch) |
+| Offset drift at a fixed code, printed | no limit | -0.013951 | uV/K | tt | -0.014319 | -0.012769 | measured on the schematic (stretch) |
 | OTA phase margin with its loads, worst loop and phase | at least 55 | 69.031 | deg | ff_cold | 69.031 | 72.374 | met on the schematic |
 | CMFB phase margin with its loads, worst phase | at least 50 | 80.358 | deg | ff_cold | 80.358 | 85.707 | met on the schematic |
-| Start-up from zero supplies until outputs and OTA inputs settle | at most 20 | 2.5 | us | tt | 2 | 2.5 | met on the schematic |
-| Supply current, analog and logic, in operation | at most 1.4 | 0.78042 | mA | tt | 0.78042 | 0.78042 | met on the schematic |
+| Start-up from zero supplies until outputs and OTA inputs settle | at most 20 | 1 | us | tt | 0.5 | 1 | met on the schematic |
+| Supply current, analog and logic, in operation | at most 1.4 | 0.78039 | mA | tt | 0.78039 | 0.78039 | met on the schematic |
 | Settled model output against the transistors, % of full scale | at most 0.1 |  | % |  |  |  | not measured |
 | THD at -1 dBFS, model | at most -75 |  | dBc |  |  |  | not measured (stretch) |
 | Self-checking bench of the trim controller around the model | at most 0 |  |  |  |  |  | not measured |
@@ -41,20 +41,20 @@ Run: commit cef8154, `bash .ci/run` in a fresh clone with an empty HOME, started
 | Setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations after the flow | at most 0 |  |  |  |  |  | not measured |
-| Non-overlap of phases 1 and 2 at the switch gates, AVDD 3.6 V with DVDD 1.08 V | at least 3 | 5.676 | ns | ff_cold temp=-40 vdd=3.6 vdd_logic=1.08 | 5.676 | 9.549 | met on the schematic |
-| Advance of 1a and 2a before 1 and 2, AVDD 3.6 V with DVDD 1.08 V | at least 1 | 3.637 | ns | ff_cold temp=-40 vdd=3.6 vdd_logic=1.08 | 3.637 | 6.315 | met on the schematic |
-| Switch-gate edge, 10 to 90%, AVDD 3.6 V with DVDD 1.08 V | at most 1 | 0.34625 | ns | ss_cold temp=105 vdd=3.6 vdd_logic=1.08 | 0.21946 | 0.34625 | met on the schematic |
-| Strobe ahead of the opening of phase 2, AVDD 3.6 V with DVDD 1.08 V | at least 5 | 7.603 | ns | ff_cold temp=105 vdd=3.6 vdd_logic=1.08 | 7.603 | 14.663 | met on the schematic |
-| Start-up hold of 1a and 2a released after four cycles, AVDD 3.6 V with DVDD 1.08 V | at least 1 | 1 |  | ss_cold temp=-40 vdd=3.6 vdd_logic=1.08 | 1 | 1 | met on the schematic |
-| Non-overlap of phases 1 and 2 at the switch gates, AVDD 3.0 V with DVDD 1.32 V | at least 3 | 5.329 | ns | ff_cold temp=-40 vdd=3.0 vdd_logic=1.32 | 5.329 | 8.611 | met on the schematic |
-| Advance of 1a and 2a before 1 and 2, AVDD 3.0 V with DVDD 1.32 V | at least 1 | 3.305 | ns | ff_cold temp=-40 vdd=3.0 vdd_logic=1.32 | 3.305 | 5.103 | met on the schematic |
-| Switch-gate edge, 10 to 90%, AVDD 3.0 V with DVDD 1.32 V | at most 1 | 0.37912 | ns | ss_cold temp=105 vdd=3.0 vdd_logic=1.32 | 0.23523 | 0.37912 | met on the schematic |
-| Strobe ahead of the opening of phase 2, AVDD 3.0 V with DVDD 1.32 V | at least 5 | 6.663 | ns | ff_cold temp=105 vdd=3.0 vdd_logic=1.32 | 6.663 | 11.303 | met on the schematic |
-| Start-up hold of 1a and 2a released after four cycles, AVDD 3.0 V with DVDD 1.32 V | at least 1 | 1 |  | ss_cold temp=-40 vdd=3.0 vdd_logic=1.32 | 1 | 1 | met on the schematic |
+| Non-overlap of phases 1 and 2 at the switch gates, AVDD 3.6 V with DVDD 1.08 V | at least 3 | 5.677 | ns | ff_cold temp=-40 vdd=3.6 vdd_logic=1.08 | 5.677 | 9.552 | met on the schematic |
+| Advance of 1a and 2a before 1 and 2, AVDD 3.6 V with DVDD 1.08 V | at least 1 | 3.531 | ns | ff_cold temp=-40 vdd=3.6 vdd_logic=1.08 | 3.531 | 6.024 | met on the schematic |
+| Switch-gate edge, 10 to 90%, AVDD 3.6 V with DVDD 1.08 V | at most 1 | 0.34708 | ns | ss_cold temp=105 vdd=3.6 vdd_logic=1.08 | 0.21946 | 0.34708 | met on the schematic |
+| Strobe ahead of the opening of phase 2, AVDD 3.6 V with DVDD 1.08 V | at least 5 | 7.603 | ns | ff_cold temp=105 vdd=3.6 vdd_logic=1.08 | 7.603 | 14.662 | met on the schematic |
+| Start-up hold of 2a, on with 1a in each phase 1, released after four cycles, AVDD 3.6 V with DVDD 1.08 V | at least 1 | 1 |  | ss_cold temp=-40 vdd=3.6 vdd_logic=1.08 | 1 | 1 | met on the schematic |
+| Non-overlap of phases 1 and 2 at the switch gates, AVDD 3.0 V with DVDD 1.32 V | at least 3 | 5.328 | ns | ff_cold temp=-40 vdd=3.0 vdd_logic=1.32 | 5.328 | 8.612 | met on the schematic |
+| Advance of 1a and 2a before 1 and 2, AVDD 3.0 V with DVDD 1.32 V | at least 1 | 3.246 | ns | ff_cold temp=-40 vdd=3.0 vdd_logic=1.32 | 3.246 | 5.009 | met on the schematic |
+| Switch-gate edge, 10 to 90%, AVDD 3.0 V with DVDD 1.32 V | at most 1 | 0.37911 | ns | ss_cold temp=105 vdd=3.0 vdd_logic=1.32 | 0.23524 | 0.37911 | met on the schematic |
+| Strobe ahead of the opening of phase 2, AVDD 3.0 V with DVDD 1.32 V | at least 5 | 6.661 | ns | ff_cold temp=105 vdd=3.0 vdd_logic=1.32 | 6.661 | 11.303 | met on the schematic |
+| Start-up hold of 2a, on with 1a in each phase 1, released after four cycles, AVDD 3.0 V with DVDD 1.32 V | at least 1 | 1 |  | ss_cold temp=-40 vdd=3.0 vdd_logic=1.32 | 1 | 1 | met on the schematic |
 | Delay of a trim or polarity line through its level shifter, AVDD 3.6 V with DVDD 1.08 V | at most 50 | 2.377 | ns | ss_cold temp=105 vdd=3.6 vdd_logic=1.08 | 1.242 | 2.377 | met on the schematic |
 | Delay of a trim or polarity line through its level shifter, AVDD 3.0 V with DVDD 1.32 V | at most 50 | 2.552 | ns | ss_cold temp=105 vdd=3.0 vdd_logic=1.32 | 1.333 | 2.552 | met on the schematic |
 
-Every transistor row is measured at every corner and in all ten mismatch samples. The stage's own offset before trim is under 0.02 mV in every run, yet the trim keeps code +1 or -1 at every corner and in five of the ten samples, 0.21 to 0.28 mV away: each of its two searches floors its result, so a tie in their first trials becomes one whole 0.25 mV step. The kept code is within one step of ideal, as designed, and inside the 0.4 mV limit; a rounding last step is the open repair of design review finding L2.
+Every transistor row is measured at every corner and in all ten mismatch samples. The stage's own offset before trim is under 0.01 mV in every run, yet the trim keeps code +1 or -1 at every corner and in several samples, 0.22 to 0.28 mV away: each of its two searches floors its result, so a tie in their first trials becomes one whole 0.25 mV step. The kept code is within one step of ideal, as designed, and inside the 0.4 mV limit; a rounding last step is the open repair of design review finding L2.
 
 ## Sign-off
 
