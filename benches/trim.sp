@@ -61,7 +61,9 @@ else
       let untrimmed_mv = 1e3 * first_out / 4
       let step_mv = 1e3 * (second_out - first_out) / 4 / second_code
       let offset_mv = abs(1e3 * trimmed_out / 4)
-      print untrimmed_mv step_mv offset_mv code
+      let range_low_mv = -32 * step_mv
+      let range_high_mv = 31 * step_mv
+      print untrimmed_mv step_mv offset_mv code range_low_mv range_high_mv
     end
   end
 end

@@ -122,9 +122,12 @@ two-cycle wait, which added H1 to H3. Where a finding is not covered yet, the ro
        stuck at either level also keeps code 0. Nothing shows the search converging from both
        ends of its range.
      - serious
-     - A ``trim_range`` bench with known input offsets near both ends of the range.
-     - Not covered yet. The bench is not built, and the locked row ``trim_range`` stands in
-       the pending list.
+     - A ``trim_range`` bench applies +7.5 mV and then -7.5 mV at the inputs, runs the
+       controller once for each in one transient, and prints both kept codes and the worse
+       residual. A comparator stuck at either level keeps a code near 0 and leaves about 7.5 mV,
+       and a reversed loop moves the code the wrong way, so both fail the 0.4 mV row.
+     - ``trim_range`` bench at ss_cold and ff_cold. The row stays in the pending list until the
+       plate reference no longer follows AVDD (L3).
    * - L2
      - Each search floors its result, so the kept code is within one 0.25 mV step of ideal and
        a part with no offset can be moved a whole step (mismatch sample 2 kept code -1).
@@ -136,9 +139,11 @@ two-cycle wait, which added H1 to H3. Where a finding is not covered yet, the ro
      - The plate reference is AVDD/13, so at 3.0 V the range is -6.8 to +6.6 mV, short of
        +-8 mV.
      - serious
-     - Not fixed yet.
-     - Not covered yet. The trim bench prints the step of one code at every corner
-       (``step_mv``) but not the range.
+     - Not fixed yet. A reference from a copy of the IBIAS pin current into rppd was tried
+       outside the project and stopped the trim bench at tt on the time step collapse
+       (``doc/failures.rst``).
+     - The trim bench prints the range from the step of one code at every corner
+       (``range_low_mv``, ``range_high_mv``), and ``trim_range`` applies +-7.5 mV.
    * - L4
      - The start-up bench applies its .ic on X while the supplies are at zero, so both starts
        converge to one state.
@@ -222,10 +227,10 @@ two-cycle wait, which added H1 to H3. Where a finding is not covered yet, the ro
      - moderate
      - The check requires 1a low in each of the four phases 2 of the hold and its first fall
        after the release at its normal time.
-     - ``clocks`` bench at every supply crossing. A one-off run at ss_cold and -40 C of a
-       generator with a latch added that holds 1a from the phase 1 after the third rise gave
-       ``hold_ok`` 0. That generator had the weak-feedback cells of ``doc/failures.rst``, not the
-       present ones.
+     - ``clocks`` bench at every supply crossing, and the planted fault
+       ``tests/faults/hold_1a_last_phase2.patch``, a latch added that holds 1a from the phase 1
+       after the third rise, which the ``clock_hold`` rows must catch (``hold_ok`` 0 at ss_cold
+       and -40 C in a ``signoff sim`` of the patched copy).
    * - H2
      - With the wait of two cycles a start held from reset reaches the controller as ready
        rises, so its pending flag is never set and the trim bench no longer exercises it.

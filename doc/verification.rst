@@ -75,7 +75,13 @@ Benches
      - inputs at VCM, a whole run of the controller from the CLK rise at 2.5 us, 8.5 us in all
      - ``offset_mv`` after the run, ``untrimmed_mv`` from the first trial (code 0),
        ``step_mv`` of one code from the first search's second trial (code +16 or -16) against
-       its first, ``code`` kept
+       its first, ``code`` kept, and ``range_low_mv`` and ``range_high_mv``, -32 and +31 times
+       the step
+   * - trim_range
+     - +7.5 mV at the inputs for a whole run of the controller from 2.5 us, then -7.5 mV for a
+       second run from 10.0 us, 16 us in all
+     - ``high_code`` and ``low_code`` kept, the residual of each run read with its kept code,
+       and ``residual_mv``, the worse of the two
    * - drift
      - code +1 loaded through TRIM_LOAD, at -40 and 105 C, each in its own ngspice
        process (``scripts/drift.tcl`` runs ``benches/drift.sp``)
