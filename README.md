@@ -15,7 +15,7 @@ CLK, TRIM_START, TRIM_LOAD, TRIM_IN -> [ trim controller ] <- CMP_OUT ; TRIM[5:0
 
 Every figure below comes from the schematic (transistors with estimated wire loads). Nothing is drawn or extracted yet, and the model is not built. The table is the `spec/table.md` that the last whole run wrote, copied unchanged.
 
-Run: commit c5e104e, `bash .ci/run` in a fresh clone with an empty HOME, started 2026-12-24 23:00 UTC, wall time 21 minutes, 164 CPU minutes (9,824 s of user and system time of the whole run, from `/usr/bin/time`) on 8 cores, last line `SIGNOFF OPEN` with every failing item on the pending list. That is within the plan's 200 CPU minutes and the 180 that a 2-core CI machine needs, and `doc/verification.rst` tables each bench's share.
+Run: commit eab8176, `bash .ci/run` in a fresh clone with an empty HOME, started 2026-12-24 23:36 UTC, wall time 29 minutes, 217 CPU minutes (13,036 s of user and system time, from `/usr/bin/time`) on 8 cores, last line `SIGNOFF OPEN` with every failing item on the pending list. That is over the plan's 200 and the 180 that a 2-core CI machine needs, and stands in the pending list as `cpu_budget`. The run of commit c5e104e, before the `trim_range` bench, took 164 CPU minutes; `doc/verification.rst` tables its benches.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -25,7 +25,7 @@ Run: commit c5e104e, `bash .ci/run` in a fresh clone with an empty HOME, started
 | Error of a 1.6 V differential output step at the end of phase 2, 2 MS/s | at most 0.05 | 0.0034376 | % | ss_hot | 0.000375 | 0.0034376 | met on the schematic |
 | Input-referred noise over Nyquist at 105 C, estimate from .noise and kT/C | at most 100 | 77.51 | uV | ff_cold temp=105 | 73.74 | 77.51 | met on the schematic |
 | Input-referred offset after a trim run at the corner | at most 0.4 | 0.27697 | mV | ff_cold | 0.21845 | 0.27697 | met on the schematic |
-| Input-referred offset left after a trim run with known input offsets near both ends of the range, the worse of the two | at most 0.4 |  | mV |  |  |  | not measured |
+| Input-referred offset left after a trim run with known input offsets near both ends of the range, the worse of the two | at most 0.4 | 0.67343 | mV | ss_cold | 0.017647 | 0.67343 | missed on the schematic |
 | Input-referred offset after a trim run, mismatch samples | at most 0.4 | 0.26032 | mV | tt sample 10 | 0.0038258 | 0.26032 | met on the schematic |
 | Input-referred offset before trim, printed | no limit | 0.0024072 | mV | tt | 0.0020681 | 0.0024663 | measured on the schematic (stretch) |
 | Input-referred offset before trim, sigma of the mismatch samples | at most 3 | 0.0077619 | mV | tt, sigma of 10 samples | 0.0077619 | 0.0077619 | met on the schematic (stretch) |
