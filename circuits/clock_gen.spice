@@ -17,6 +17,8 @@ xa1 t1 t1d dvdd dvss clock_gen_advance
 xa2 t2 t2d dvdd dvss clock_gen_advance
 xo1 p1 t1 t1d dvdd dvss clock_gen_or
 xo2 p2 t2 t2d dvdd dvss clock_gen_or
+* 1a has no hold, but keeps an or gate with its second input tied low so that 1a and 2a
+* leave the generator through the same gate and the same delay
 xo1a p1a t1 dvss dvdd dvss clock_gen_or
 xo2a p2a t2 hold2 dvdd dvss clock_gen_or
 
