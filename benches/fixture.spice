@@ -11,7 +11,11 @@
 .options rshunt=1e12
 
 * supplies
-vavdd avdd_source 0 pwl(0 {ramp > 0 ? 0 : vdd} {ramp + 1p} {vdd})
+* avdd steps by supply_step at supply_step_at, in 20 ns. only the drift bench moves it, with its
+* own .param lines, which come later in the deck and so take over
+.param supply_step=0 supply_step_at=1
+vavdd avdd_source 0 pwl(0 {ramp > 0 ? 0 : vdd} {ramp + 1p} {vdd} {supply_step_at} {vdd}
++ {supply_step_at + 20n} {vdd + supply_step})
 ravdd avdd_source avdd 0.5
 vdvdd dvdd_source 0 pwl(0 {ramp > 0 ? 0 : vdd_logic} {ramp + 1p} {vdd_logic})
 rdvdd dvdd_source dvdd 0.5
@@ -55,5 +59,5 @@ xadc_cp adcp avss cap_cmim w=51.5u l=51.5u
 xadc_cn adcn avss cap_cmim w=51.5u l=51.5u
 
 * device under test
-xdut inp inn outp outn vcm ibias_pin clk rst_n trim0 trim1 trim2 trim3 trim4 trim5 pol cmp_en cmp_out
-+ avdd avss dvdd dvss loicds
+xdut inp inn outp outn vcm ibias_pin clk rst_n trim0 trim1 trim2 trim3 trim4 trim5 trim6 pol cmp_en
++ cmp_out avdd avss dvdd dvss loicds

@@ -1,5 +1,4 @@
 loicds function, 16 samples of a slow full-scale sine
-.include circuits/core.spice
 .include circuits/loicds.spice
 .include benches/fixture.spice
 .include benches/static_controls.spice

@@ -1,17 +1,20 @@
 loicds gain, settled and alternating full-scale inputs
-.include circuits/core.spice
 .include circuits/loicds.spice
 .include benches/fixture.spice
 .include benches/static_controls.spice
 
 .param trst=300n ramp=200n
-.param high={vdd/2+0.2} low={vdd/2-0.2}
+* the common mode moves over the input port's range, vcm + 0.1 V and vcm - 0.1 V: the settled
+* +fs sits at the high common mode and the settled -fs at the low one, and the alternating
+* samples take the other pairing, so a common-mode error enters both slopes with opposite signs
+.param pos_high_p={vdd/2+0.3} pos_high_n={vdd/2-0.1} neg_low_p={vdd/2-0.3} neg_low_n={vdd/2+0.1}
+.param pos_low_p={vdd/2+0.1} pos_low_n={vdd/2-0.3} neg_high_p={vdd/2-0.1} neg_high_n={vdd/2+0.3}
 
 * +fs settled through sample 6, -fs settled through sample 9, then alternating from sample 10
-vinp sinp 0 pwl(0 0 {ramp} {high} 3.05u {high} 3.055u {low} 4.55u {low} 4.555u {high} 5.05u {high} 5.055u {low}
-+ 5.55u {low} 5.555u {high} 6.05u {high} 6.055u {low})
-vinn sinn 0 pwl(0 0 {ramp} {low} 3.05u {low} 3.055u {high} 4.55u {high} 4.555u {low} 5.05u {low} 5.055u {high}
-+ 5.55u {high} 5.555u {low} 6.05u {low} 6.055u {high})
+vinp sinp 0 pwl(0 0 {ramp} {pos_high_p} 3.05u {pos_high_p} 3.055u {neg_low_p} 4.55u {neg_low_p} 4.555u {pos_low_p}
++ 5.05u {pos_low_p} 5.055u {neg_high_p} 5.55u {neg_high_p} 5.555u {pos_low_p} 6.05u {pos_low_p} 6.055u {neg_high_p})
+vinn sinn 0 pwl(0 0 {ramp} {pos_high_n} 3.05u {pos_high_n} 3.055u {neg_low_n} 4.55u {neg_low_n} 4.555u {pos_low_n}
++ 5.05u {pos_low_n} 5.055u {neg_high_n} 5.55u {neg_high_n} 5.555u {pos_low_n} 6.05u {pos_low_n} 6.055u {neg_high_n})
 
 .save v(outp) v(outn)
 .tran 1n 6.6u 2.9u

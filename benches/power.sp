@@ -1,5 +1,4 @@
 loicds supply current in operation
-.include circuits/core.spice
 .include circuits/loicds.spice
 .include benches/fixture.spice
 .include benches/static_controls.spice

@@ -1,5 +1,4 @@
 loicds settling of full-scale output steps of both signs
-.include circuits/core.spice
 .include circuits/loicds.spice
 .include benches/fixture.spice
 .include benches/static_controls.spice

@@ -62,13 +62,4 @@ xc2_4 x c2b cap_cmim w=12.86u l=12.86u
 xc3_1 c3t out cap_cmim w=12.86u l=12.86u
 xc3_2 c3t out cap_cmim w=12.86u l=12.86u
 
-* estimated wire loads
-* bottom plates to substrate at 8% of the mim, x and output routing from a 200 um core
-cw_c1b c1b avss 320f
-cw_c2b c2b avss 80f
-cw_c3b out avss 40f
-cw_x x avss 30f
-cw_c3t c3t avss 10f
-cw_out out avss 60f
-
 .ends cds_side

@@ -29,14 +29,4 @@ xs_sh_bpp bot_p p1b outp avdd sg13_hv_pmos w=2u l=0.4u ng=1
 xs_sh_bnn bot_n p1 outn avss sg13_hv_nmos w=1u l=0.45u ng=1
 xs_sh_bnp bot_n p1b outn avdd sg13_hv_pmos w=2u l=0.4u ng=1
 
-* estimated wire loads
-* bottom plates at 8 % of the mim
-cw_sense_p outp avss 16f
-cw_sense_n outn avss 16f
-cw_bot_p bot_p avss 48f
-cw_bot_n bot_n avss 48f
-cw_top_p top_p avss 4f
-cw_top_n top_n avss 4f
-cw_cmfb cmfb avss 10f
-
 .ends cmfb

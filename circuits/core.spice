@@ -1,23 +1,14 @@
-* core of the stage, drawn as one cell: ota, cmfb, cds network and trim array
+* core of the stage, drawn by layout/core.tcl: ota, cmfb, cds network and the trim capacitors on
+* x. its wire loads come from the extraction
 
 .subckt core inp inn outp outn vcm vbn vbp vcn vcp vrefn vrefp vguard p1 p1b p1a p1ab p2 p2b p2a p2ab
-+ t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b avdd avss
++ plate_p0 plate_p1 plate_p2 plate_p3 plate_p4 plate_p5 plate_p6
++ plate_n0 plate_n1 plate_n2 plate_n3 plate_n4 plate_n5 plate_n6 avdd avss
 
 xota xp xn outp outn cmfb vbn vbp vcn vcp vrefn vrefp vguard avdd avss ota
 xcmfb outp outn vcm cmfb vbn p1 p1b p2 p2b avdd avss cmfb
 xcds inp inn xp xn outp outn vcm p1 p1b p1a p1ab p2 p2b p2a p2ab avdd avss cds
-xtrim t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b p1 p1b xp xn avdd avss trim_array
-
-* estimated wire loads
-* phase lines across the core, about 400 um of metal2 each
-cw_p1 p1 avss 40f
-cw_p1b p1b avss 40f
-cw_p2 p2 avss 40f
-cw_p2b p2b avss 40f
-cw_p1a p1a avss 20f
-cw_p1ab p1ab avss 20f
-cw_p2a p2a avss 20f
-cw_p2ab p2ab avss 20f
-cw_cmfb cmfb avss 10f
+xtrim xp xn plate_p0 plate_p1 plate_p2 plate_p3 plate_p4 plate_p5 plate_p6
++ plate_n0 plate_n1 plate_n2 plate_n3 plate_n4 plate_n5 plate_n6 avss trim_array
 
 .ends core

@@ -44,18 +44,6 @@ xn_sinkn snn vbn avss avss sg13_hv_nmos w=90u l=1u ng=9
 xn_cmp snp cmfb avss avss sg13_hv_nmos w=80u l=1u ng=8
 xn_cmn snn cmfb avss avss sg13_hv_nmos w=80u l=1u ng=8
 
-* estimated wire loads
-cw_outp outp avss 30f
-cw_outn outn avss 30f
-cw_spp spp avss 15f
-cw_spn spn avss 15f
-cw_snp snp avss 15f
-cw_snn snn avss 15f
-cw_tail tail avss 10f
-cw_dnp dnp avss 5f
-cw_dnn dnn avss 5f
-cw_cmfb cmfb avss 10f
-
 .ends ota_core
 
 .subckt ota_boost_n sense ref out vbn vbp vcn avdd avss
@@ -73,10 +61,6 @@ xn_cas_r mirror vcn fold_r avss sg13_hv_nmos w=3u l=0.5u ng=1
 xp_load_s out mirror avdd avdd sg13_hv_pmos w=4u l=1u ng=1
 xp_load_r mirror mirror avdd avdd sg13_hv_pmos w=4u l=1u ng=1
 
-* estimated wire loads
-cw_out out avss 5f
-cw_tail tail avss 3f
-
 .ends ota_boost_n
 
 .subckt ota_boost_p sense ref out vbn vbp vcp vguard avdd avss
@@ -93,9 +77,5 @@ xp_cas_r mirror vcp fold_r avdd sg13_hv_pmos w=3u l=0.5u ng=1
 xn_guard out vguard load avss sg13_hv_nmos w=3u l=0.5u ng=1
 xn_load_s load mirror avss avss sg13_hv_nmos w=3u l=1u ng=1
 xn_load_r mirror mirror avss avss sg13_hv_nmos w=3u l=1u ng=1
-
-* estimated wire loads
-cw_out out avss 5f
-cw_tail tail avss 3f
 
 .ends ota_boost_p

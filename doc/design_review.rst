@@ -124,67 +124,80 @@ two-cycle wait, which added H1 to H3. Where a finding is not covered yet, the ro
      - serious
      - A ``trim_range`` bench applies +7.5 mV and then -7.5 mV at the inputs, runs the
        controller once for each in one transient, and prints both kept codes and the worse
-       residual. A comparator stuck at either level keeps a code near 0 and leaves about 7.5 mV,
-       and a reversed loop moves the code the wrong way, so both fail the 0.4 mV row.
-     - ``trim_range`` bench at ss_cold and ff_cold. The row stays in the pending list until the
-       plate reference no longer follows AVDD (L3).
+       residual. A comparator stuck at either level keeps a code near an end of the range for
+       one of the two runs and leaves several mV, and a reversed loop moves the code the wrong
+       way, so both fail the 0.4 mV row. This was worked by hand from the search and not run.
+     - ``trim_range`` bench at ss_cold and ff_cold (the whole run in the README).
    * - L2
      - Each search floors its result, so the kept code is within one 0.25 mV step of ideal and
        a part with no offset can be moved a whole step (mismatch sample 2 kept code -1).
      - moderate
-     - Not fixed yet.
-     - ``trim`` bench at every corner and mismatch sample holds the 0.4 mV limit. The step of
-       the kept code is not printed yet.
+     - Each search now runs six bits in 0.25 mV steps and the kept code is their sum with the
+       centring half step in 0.125 mV steps, a 7-bit code (TRIM[6:0], -8.0 to +7.875 mV). Bit 0
+       is one unit whose plates step by half of the reference. A run takes 13 cycles.
+     - ``trim`` bench at every corner and mismatch sample (``offset_mv``, and ``step_mv`` of
+       the kept code), ``trim_range``.
    * - L3
      - The plate reference is AVDD/13, so at 3.0 V the range is -6.8 to +6.6 mV, short of
        +-8 mV.
      - serious
-     - Not fixed yet. A reference from a copy of the IBIAS pin current into rppd was tried
-       outside the project and stopped the trim bench at tt on the time step collapse
-       (``doc/failures.rst``).
-     - The trim bench prints the range from the step of one code at every corner
-       (``range_low_mv``, ``range_high_mv``), and ``trim_range`` applies +-7.5 mV.
+     - The plate reference is a cascoded copy of the IBIAS pin current (5 uA) into 58 kohm of
+       rppd in the new block ``trim_drive``, outside the drawn core, with the latches, the line
+       drivers and the dummy plates. It moves with the sheet resistance only.
+     - ``trim`` bench prints ``range_low_mv`` and ``range_high_mv`` at every corner;
+       ``drift`` bench prints ``supply_shift_mv``, the offset change from 3.0 to 3.6 V at code
+       +63.
    * - L4
      - The start-up bench applies its .ic on X while the supplies are at zero, so both starts
        converge to one state.
      - serious
-     - Not fixed yet.
-     - Not covered yet.
+     - The start-up bench runs three times: from zero supplies, and twice with the supplies up
+       and X, the four booster outputs and the CMFB node clamped to AVSS or to AVDD by kit
+       switches through the operating point, let go at t = 0. X and the output are read every
+       cycle.
+     - ``startup`` bench: ``settle_us`` over the three runs, and ``first_difference_v``, the
+       difference of the two rail starts over their first two samples (0.48 V at tt on the
+       schematic core).
    * - L5
      - The schematics load X and the outputs only to ground, so the X-to-output coupling is
        zero in every bench.
      - serious
-     - Not fixed yet.
-     - Not covered yet.
+     - The core is drawn, and the whole-stage benches simulate its extraction, which carries
+       the coupling; the schematic estimate it replaces was not run. The settle and core_settle
+       benches print the net coupling of each side read from the netlist that they simulated.
+     - ``settle`` and ``core_settle`` benches (``coupling_p_ff``, ``coupling_n_ff``), ``gain``
+       bench on the extraction.
    * - L6
      - Function, gain, trim and start-up stop with 'timestep too small' at ff_cold, and so does
        one mismatch sample of the trim bench.
      - serious
-     - No change aimed at it. After the device and bench changes for L7, no transistor bench
-       stopped at any corner or mismatch sample, though the cause of the first diverged Newton
-       iterate is still not found (``doc/failures.rst``, time step collapse). Looser tolerances
-       were tried to save CPU time and stopped more runs.
-     - The whole run: function, gain, trim and start-up measured at ff_cold and in all ten
-       mismatch samples (``bash .ci/run`` of commits 87d86fb, cef8154 and c5e104e). Two clock
-       generator changes in between brought the collapse back in other runs and were undone
-       (``doc/failures.rst``).
+     - No change aimed at the whole stage. A run that stops is tried again with a change
+       recorded in ``doc/failures.rst``; ``core_settle`` carries ``reltol=3e-4`` in its deck
+       after a stop at tt.
+     - The whole run: every transistor row at every corner and mismatch sample, or a pending
+       row after three recorded attempts.
    * - L7
      - The whole run took 288 CPU minutes, half of it in the trim bench's 14 runs, past what a
        2-core machine finishes in CI's 120 minutes.
      - serious
      - Fewer devices in the trim array and the trim and polarity shifters, a start-up hold that
-       leaves the first free phase 2 valid, so the trim search starts one cycle after it, and
-       benches that read from the first valid samples (``doc/failures.rst``, whole run over its
-       CPU budget).
-     - The last whole run's CPU minutes, tabled by bench in ``doc/verification.rst``: from 329
-       to 164 CPU minutes (commit c5e104e), within the 180 that a 2-core machine needs. The
-       extracted core and the benches still to come are not in that figure.
+       leaves the first free phase 2 valid, so the trim search starts one cycle after it,
+       benches that read from the first valid samples, and the extracted core's fingers merged
+       back into one device each (``doc/failures.rst``).
+     - The last whole run's CPU minutes, tabled by bench in ``doc/verification.rst``.
    * - L8
      - The noise estimate leaves out the trim plates on X and the OTA gate, no test catches a
        factor of 2 in its referral, and no bench applies an input common mode away from VCM.
      - moderate
-     - Not fixed yet.
-     - Not covered yet.
+     - The phase-1 charge and the hold switch's series capacitance count the trim plates (read
+       from the netlist), the input pair's gate is bounded in a comment (about 0.3 pF, at most
+       6% of the part of the charge that follows X), ``doc/verification.rst`` says why the
+       phase-1 term lies below kT/(C1 + C2), and the gain bench moves the input common mode
+       between VCM + 0.1 V and VCM - 0.1 V. The crossings run each block's shortest bench
+       (``make crossings``, ``doc/crossings.rst``).
+     - ``tests/test_measure.tcl`` (``stage_noise_*``: a factor of 2 in C1, the gain of 4 or
+       the square root of 2 each moves a checked term by 29% or more, against tolerances under 1%), ``noise`` and ``gain``
+       benches.
    * - T1
      - With the ready wait cut to two cycles, the first trials are judged in the first cycles
        after the hold. The OTA runs open loop during the hold, so after a long reset the

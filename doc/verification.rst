@@ -4,10 +4,20 @@ Verification
 Every bench is a plain ngspice deck in ``benches/`` (the noise estimate is a Tcl command bench,
 and the drift bench a Tcl command that runs its deck once per temperature),
 run by ``signoff`` at the corners of ``signoff/loicds.limits.toml``. The whole stage is simulated
-with every analog block in transistors: bias, OTA, CMFB, CDS network, trim array, clock
-generator, level shifters and comparator. The trim controller runs in Icarus inside ngspice
-through d_cosim in the trim and drift benches. Nothing is drawn yet, so every figure comes from
-the schematic.
+with every analog block in transistors: bias, OTA, CMFB, CDS network, trim array and its
+drive, clock generator, level shifters and comparator. The trim controller runs in Icarus inside
+ngspice through d_cosim in the trim, trim range and drift benches.
+
+The core (OTA, CMFB, CDS network and the trim capacitors on X) is drawn by ``layout/core.tcl``,
+and every whole-stage deck simulates its extraction (``make layout``): Magic's capacitance
+extraction with the fingers of each transistor merged back into one device by
+``scripts/merge_fingers.tcl``, which keeps every wiring capacitance. Those figures are
+"extracted". The stability and noise benches hold the OTA, CMFB and CDS network as schematics,
+which carry no wire loads once the core is drawn, and the other blocks stay schematics.
+``signoff/core.toml`` holds the core alone: zero DRC errors in the kit's deck, an LVS match, and
+the row core_settling on its extraction through ``benches/core_settle.sp``. ``make rules`` runs
+the project's own measure of the kit's rules LU.b and the wide-metal spacings
+(``scripts/rules.tcl``) on the drawn GDS.
 
 Test fixture
 ------------
@@ -61,39 +71,52 @@ Benches
      - 16 held levels of a full-scale sine
      - ``error_pct_fs``, the worst deviation from 4 x input after the mean offset is removed
    * - gain
-     - +FS and -FS settled, then alternating every sample from 4.5 us
+     - +FS settled at an input common mode of VCM + 0.1 V and -FS at VCM - 0.1 V, then
+       alternating every sample from 4.5 us with the other pairing, so the input port's whole
+       common-mode range enters both slopes with opposite signs
      - ``error_pct``, the worst slope against 4
    * - settle
      - 0 to +FS, back to 0 and then 0 to -FS, each step landing in phase 1
-     - ``error_pct``, the first sample against the sample four cycles later, and
+     - ``error_pct``, the first sample against the sample four cycles later,
        ``predicted_pct``, the finite-gain term 5.4/A from the lower of the OTA gains at the
-       ends of the swing (``ota_gain_db``)
+       ends of the swing (``ota_gain_db``), and ``coupling_p_ff`` and ``coupling_n_ff``, the net
+       X-to-output coupling of each side read from the extracted core that the run simulated
+   * - core_settle
+     - the core alone with the bias block, phases from sources with 0.5 ns edges through
+       100 ohm, the ADC load, and the steps of the settle bench
+     - ``error_pct`` as in the settle bench, and the coupling of each side
    * - noise
      - .noise of the phase-1 and phase-2 networks at 105 C
      - ``input_uvrms`` and its terms
    * - trim
-     - inputs at VCM, a whole run of the controller from the CLK rise at 2.5 us, 8.5 us in all
+     - inputs at VCM, a whole run of the controller (13 cycles) from the CLK rise at 2.5 us,
+       9.5 us in all
      - ``offset_mv`` after the run, ``untrimmed_mv`` from the first trial (code 0),
-       ``step_mv`` of one code from the first search's second trial (code +16 or -16) against
-       its first, ``code`` kept, and ``range_low_mv`` and ``range_high_mv``, -32 and +31 times
-       the step
+       ``step_mv`` of one code of the kept 7-bit code from the first search's second trial
+       (code +32 or -32) against its first, ``code`` kept, and ``range_low_mv`` and
+       ``range_high_mv``, -64 and +63 times the step
    * - trim_range
      - +7.5 mV at the inputs for a whole run of the controller from 2.5 us, then -7.5 mV for a
-       second run from 10.0 us, 16 us in all
+       second run launched right after the first ends, 17 us in all
      - ``high_code`` and ``low_code`` kept, the residual of each run read with its kept code,
        and ``residual_mv``, the worse of the two
    * - drift
-     - code +1 loaded through TRIM_LOAD, at -40 and 105 C, each in its own ngspice
-       process (``scripts/drift.tcl`` runs ``benches/drift.sp``)
-     - ``cold_mv``, ``hot_mv`` and ``drift_uv_per_k``
+     - code +63 loaded through TRIM_LOAD, at -40 and 105 C, each in its own ngspice
+       process (``scripts/drift.tcl`` runs ``benches/drift.sp``), and at the corner's
+       temperature with AVDD stepped between 3.0 and 3.6 V inside one run
+     - ``cold_mv``, ``hot_mv``, ``drift_uv_per_k``, and ``supply_shift_mv``, the offset change
+       from 3.0 to 3.6 V at that code
    * - stability
      - loop-gain probes in both phases, the CMFB loop and each booster loop
      - ``ota_pm_deg``, ``cmfb_pm_deg``, OTA gain at the ends of the swing
    * - startup
-     - supplies from zero with RST_N low, X started at either rail, read once a cycle for six
-       cycles after RST_N rises
+     - three runs with RST_N low and the clock running: the supplies ramp from zero; then,
+       with the supplies up, X, the booster outputs and the CMFB node clamped to AVSS, and
+       to AVDD, through the operating point by kit switches that let go at t = 0. X and the
+       output are read once a cycle
      - ``settle_us``, time after RST_N rises until the outputs are within 1 mV and X within
-       5 mV of their final values
+       5 mV of their final values in every run, and ``first_difference_v``, the largest
+       difference between the two rail starts over their first two samples
    * - power
      - full-scale input alternating every sample
      - ``supply_ma``, mean AVDD plus DVDD current over four cycles
@@ -112,12 +135,20 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 figure is an estimate. ``scripts/noise.tcl`` holds the core in each phase with static switch
 levels and integrates .noise from 1 kHz to 1 GHz.
 
-- Phase 1: the charge that C1 and C2 hold against X when 1a opens, referred to the input
-  through C1. It takes in the C1 and C2 switches and the OTA noise through the C3 loop.
+- Phase 1: the charge that C1, C2 and the trim plates hold against X when 1a opens, referred
+  to the input through C1. It takes in the C1 and C2 switches and the OTA noise through the C3
+  loop. The input pair's gate (about 0.3 pF per side) is left out, which can lower the part of
+  the charge that follows X by 6% at most.
 - Phase 2: the output noise that the ADC samples, read across the ADC's 4 pF behind its hv
   switch (the fixture's load), divided by the gain. It takes in the input switch, the C2 switch
   and the OTA, band-limited by the load it drives, and the ADC switch's own noise as well.
-- Hold switch: kT of C3's 1a switch on C3 in series with C1 + C2, referred through C1.
+- Hold switch: kT of C3's 1a switch on C3 in series with C1, C2 and the trim plates, referred
+  through C1.
+
+The phase-1 term lies below kT/(C1 + C2) referred through C1, because the charge on X can change
+only through C3 and its 1a switch: the noise of the C1 and C2 plate switches moves the voltage
+of X but not its charge. What reaches the charge is the noise of the OTA and of the 1a switch,
+fed back through C3 in a loop whose feedback factor of about 0.09 narrows its bandwidth.
 
 The terms are summed as powers. Low-frequency OTA noise that CDS cancels is counted in both
 phases, so the estimate errs high. The unit capacitance is simulated at the corner and the unit

@@ -7,9 +7,9 @@ module trim_ctrl #(
     input  logic       rst_n,
     input  logic       trim_start,
     input  logic       trim_load,
-    input  logic [5:0] trim_in,
+    input  logic [6:0] trim_in,
     input  logic       cmp_out,
-    output logic [5:0] trim_code,
+    output logic [6:0] trim_code,
     output logic       trim_done,
     output logic       pol,
     output logic       cmp_en
@@ -84,41 +84,42 @@ module trim_ctrl #(
   logic              turn;
   logic [1:0]        launched;
   logic [2:0]        bit_index [2];
-  logic [4:0]        search [2];
-  logic [4:0]        trial;
+  logic [5:0]        search [2];
+  logic [5:0]        trial;
   logic              too_high;
-  logic [4:0]        result;
-  logic signed [5:0] first_signed;
-  logic signed [5:0] second_signed;
-  logic [5:0]        kept;
+  logic [5:0]        result;
+  logic signed [6:0] first_signed;
+  logic signed [6:0] second_signed;
+  logic [6:0]        kept;
 
   // the search whose turn it is judges with its own polarity, low for the first, high for the second
-  assign trial = search[turn] | (5'b00001 << bit_index[turn]);
+  assign trial = search[turn] | (6'b000001 << bit_index[turn]);
   assign too_high = decision ^ turn;
   assign result = too_high ? search[turn] : trial;
 
-  // searches run in offset binary, 0.5 mV steps; the code applied is twice the signed value
-  function automatic logic [5:0] to_code(input logic [4:0] offset_binary);
-    to_code = {~offset_binary[4], offset_binary[3:0], 1'b0};
+  // searches run in offset binary, 0.25 mV steps; the code applied is twice the signed value
+  function automatic logic [6:0] to_code(input logic [5:0] offset_binary);
+    to_code = {~offset_binary[5], offset_binary[4:0], 1'b0};
   endfunction
 
-  // sum of both signed results in 0.25 mV steps, plus the centring half step. the second
+  // sum of both signed results in 0.125 mV steps, plus the centring half step, which keeps the
+  // code within one step of ideal. the sum runs from -63 to +63 and cannot overflow. the second
   // search ends on the last turn, so its result is taken before it is stored
-  assign first_signed = {~search[0][4], ~search[0][4], search[0][3:0]};
-  assign second_signed = {~result[4], ~result[4], result[3:0]};
-  assign kept = first_signed + second_signed + 6'sd1;
+  assign first_signed = {~search[0][5], ~search[0][5], search[0][4:0]};
+  assign second_signed = {~result[5], ~result[5], result[4:0]};
+  assign kept = first_signed + second_signed + 7'sd1;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       state         <= IDLE;
       turn          <= 1'b0;
       launched      <= 2'b00;
-      bit_index[0]  <= 3'd4;
-      bit_index[1]  <= 3'd4;
-      search[0]     <= 5'd0;
-      search[1]     <= 5'd0;
+      bit_index[0]  <= 3'd5;
+      bit_index[1]  <= 3'd5;
+      search[0]     <= 6'd0;
+      search[1]     <= 6'd0;
       start_pending <= 1'b0;
-      trim_code     <= 6'd0;
+      trim_code     <= 7'd0;
       trim_done     <= 1'b0;
       pol           <= 1'b0;
       cmp_en        <= 1'b0;
@@ -134,11 +135,11 @@ module trim_ctrl #(
             pol           <= 1'b0;
             turn          <= 1'b1;
             launched      <= 2'b01;
-            bit_index[0]  <= 3'd4;
-            bit_index[1]  <= 3'd4;
-            search[0]     <= 5'd0;
-            search[1]     <= 5'd0;
-            trim_code     <= to_code(5'b10000);
+            bit_index[0]  <= 3'd5;
+            bit_index[1]  <= 3'd5;
+            search[0]     <= 6'd0;
+            search[1]     <= 6'd0;
+            trim_code     <= to_code(6'b100000);
             state         <= SEARCH;
           end else if (load_edge) begin
             trim_done <= 1'b0;
@@ -152,12 +153,12 @@ module trim_ctrl #(
           if (!launched[turn]) begin
             launched[turn] <= 1'b1;
             pol            <= turn;
-            trim_code      <= to_code(5'b10000);
+            trim_code      <= to_code(6'b100000);
           end else if (bit_index[turn] != 3'd0) begin
             search[turn]    <= result;
             bit_index[turn] <= bit_index[turn] - 1'b1;
             pol             <= turn;
-            trim_code       <= to_code(result | (5'b00001 << (bit_index[turn] - 1'b1)));
+            trim_code       <= to_code(result | (6'b000001 << (bit_index[turn] - 1'b1)));
           end else if (!turn) begin
             // the first search ends; the second search's last trial is still being judged
             search[0] <= result;

@@ -275,3 +275,155 @@ proc measure::printed_value {text name} {
     }
     return [expr {double($value)}]
 }
+
+# noise estimate of the stage
+
+# Unit counts of the cds capacitors of one side (c1, c2, c3) and their unit
+# size, read from the cds_side subcircuit.
+proc measure::cds_units {netlist} {
+    if {![regexp -nocase {\.subckt\s+cds_side\s[^\n]*\n(.*?)\n\.ends} $netlist -> body]} {
+        error "the netlist has no cds_side subcircuit"
+    }
+    set counts [dict create c1 0 c2 0 c3 0]
+    set unit {}
+    foreach line [split $body \n] {
+        if {[regexp -nocase {^\s*x(c[123])_\d+\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)} $line -> name width length]} {
+            dict incr counts [string tolower $name]
+            set size [list $width $length]
+            if {$unit eq ""} {
+                set unit $size
+            } elseif {$unit ne $size} {
+                error "cds units differ in size ($unit against $size)"
+            }
+        }
+    }
+    dict for {name count} $counts {
+        if {$count == 0} {
+            error "the netlist has no $name units"
+        }
+    }
+    return [list $counts $unit]
+}
+
+# Count of trim units on xp and their unit size, read from the trim_array
+# subcircuit and its trim_units_N groups of trim_units_1.
+proc measure::trim_units {netlist} {
+    if {![regexp -nocase {\.subckt\s+trim_array\s[^\n]*\n(.*?)\n\.ends} $netlist -> body]} {
+        error "the netlist has no trim_array subcircuit"
+    }
+    set count 0
+    foreach line [split $body \n] {
+        if {[regexp -nocase {^\s*x\S+\s+xp\s+\S+\s+\S+\s+trim_units_(\d+)\s*$} $line -> units]} {
+            incr count $units
+        }
+    }
+    if {$count == 0} {
+        error "the trim array has no units on xp"
+    }
+    if {![regexp -nocase {\.subckt\s+trim_units_1\s[^\n]*\n(.*?)\n\.ends} $netlist -> unit_body]
+        || ![regexp -nocase -line {^\s*x\S+\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)} $unit_body -> width length]} {
+        error "the netlist has no trim_units_1 with one cap_cmim"
+    }
+    return [list $count [list $width $length]]
+}
+
+# Input-referred terms of the stage's noise, all differential, in V rms:
+# phase 1 as already referred by its deck, the phase-2 output noise through
+# the gain c1/c2, and kT of c3's 1a switch on c3 in series with the rest of x
+# (c1, c2 and the trim plates), on each side, through c1.
+proc measure::stage_noise {temperature_c c1 c2 c3 trim phase1 phase2_output} {
+    foreach value [list $c1 $c2 $c3] {
+        if {$value <= 0} {
+            error "measure: capacitances must be positive"
+        }
+    }
+    if {$trim < 0 || $phase1 < 0 || $phase2_output < 0} {
+        error "measure: the trim capacitance and the noise terms cannot be negative"
+    }
+    set rest [expr {$c1 + $c2 + $trim}]
+    set series [expr {$c3 * $rest / ($c3 + $rest)}]
+    set phase2 [expr {$phase2_output * $c2 / $c1}]
+    set hold [expr {sqrt(2.0) * [measure::ktc_referred $temperature_c $series $c1]}]
+    set total [measure::root_sum_square [list $phase1 $phase2 $hold]]
+    return [dict create phase1 $phase1 phase2 $phase2 hold $hold total $total]
+}
+
+# Largest difference between two runs over the first samples of each of their
+# records, which are paired in order.
+proc measure::first_difference {first second count} {
+    if {[llength $first] != [llength $second] || [llength $first] == 0} {
+        error "measure: the two runs need the same records"
+    }
+    set largest 0.0
+    foreach one $first other $second {
+        if {[llength $one] < $count || [llength $other] < $count} {
+            error "measure: a record holds fewer than $count samples"
+        }
+        foreach a [lrange $one 0 $count-1] b [lrange $other 0 $count-1] {
+            if {![string is double -strict $a] || ![string is double -strict $b]} {
+                error "measure: '$a' or '$b' is not a number"
+            }
+            set largest [expr {max($largest, abs($a - $b))}]
+        }
+    }
+    return $largest
+}
+
+# Net coupling from each x to the output that its c2 feeds back from, less
+# the coupling to the other output, in fF, summed over the capacitors of the
+# core subcircuit (xp is fed back from outn, xn from outp).
+proc measure::coupling_ff {netlist} {
+    if {![regexp -nocase {\.subckt\s+core\s[^\n]*\n(.*?)\n\.ends} $netlist -> body]} {
+        error "measure: the netlist has no core subcircuit"
+    }
+    set totals [dict create xp,outn 0.0 xp,outp 0.0 xn,outp 0.0 xn,outn 0.0]
+    foreach line [split $body \n] {
+        if {![regexp -nocase {^\s*c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> first second value]} {
+            continue
+        }
+        set pair [lsort [list [string tolower $first] [string tolower $second]]]
+        set key [lindex $pair 1],[lindex $pair 0]
+        if {![dict exists $totals $key]} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "measure: capacitor value '$value' between $first and $second is not a number"
+        }
+        dict set totals $key [expr {[dict get $totals $key] + $value}]
+    }
+    return [dict create \
+        p [expr {1e15 * ([dict get $totals xp,outn] - [dict get $totals xp,outp])}] \
+        n [expr {1e15 * ([dict get $totals xn,outp] - [dict get $totals xn,outn])}]]
+}
+
+# Settling time as settle_time gives it when the samples settle inside the run.
+# A node that is still moving at the end of the run but approaches its final
+# value geometrically, by the same ratio between each of its last four samples
+# (within 20%), is extrapolated: the final value and the time at which it comes
+# within the tolerance follow from that ratio.
+proc measure::settle_time_extrapolated {times values tolerance} {
+    if {![catch {measure::settle_time $times $values $tolerance} settled]} {
+        return $settled
+    }
+    set count [llength $times]
+    if {$count < 4 || [llength $values] != $count} {
+        error "measure: extrapolated settling needs four or more samples of equal count"
+    }
+    lassign [lrange $values end-3 end] v0 v1 v2 v3
+    set d1 [expr {$v1 - $v0}]
+    set d2 [expr {$v2 - $v1}]
+    set d3 [expr {$v3 - $v2}]
+    if {$d1 == 0 || $d2 == 0} {
+        error "measure: not settled by the last sample, and not approaching geometrically"
+    }
+    set first [expr {$d2 / $d1}]
+    set ratio [expr {$d3 / $d2}]
+    if {$ratio <= 0 || $ratio >= 1 || $first <= 0 || $first >= 1 || abs($ratio - $first) > 0.2 * $first} {
+        error "measure: not settled by the last sample, and not approaching geometrically"
+    }
+    set step [expr {[lindex $times end] - [lindex $times end-1]}]
+    set final [expr {$v3 + $d3 * $ratio / (1.0 - $ratio)}]
+    set left [expr {abs($v3 - $final)}]
+    set samples [expr {ceil(log($left / $tolerance) / log(1.0 / $ratio))}]
+    return [expr {[lindex $times end] + $samples * $step}]
+}

@@ -6,39 +6,13 @@
 # switch, the same load as the benches' fixture, with c2 in the loop; it takes in the input
 # switch and the ota, band-limited by the load that the ota drives in phase 2. the adc switch's
 # own noise is counted too, which errs high
-# hold switch: kT of c3's 1a switch on c3 in series with the rest of x, as the plan counts it
+# hold switch: kT of c3's 1a switch on c3 in series with the rest of x (c1, c2 and the trim plates)
 # every term is differential and referred to the input through c1
 
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] command.tcl]
 set command::name noise
 namespace import command::*
-
-# unit counts and unit size of the cds capacitors, read from the netlist
-proc cds_units {netlist} {
-    if {![regexp -nocase {\.subckt\s+cds_side\s[^\n]*\n(.*?)\n\.ends} $netlist -> body]} {
-        fail "the netlist has no cds_side subcircuit"
-    }
-    set counts [dict create c1 0 c2 0 c3 0]
-    set unit {}
-    foreach line [split $body \n] {
-        if {[regexp -nocase {^\s*x(c[123])_\d+\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)} $line -> name width length]} {
-            dict incr counts [string tolower $name]
-            set size [list $width $length]
-            if {$unit eq ""} {
-                set unit $size
-            } elseif {$unit ne $size} {
-                fail "cds units differ in size ($unit against $size)"
-            }
-        }
-    }
-    dict for {name count} $counts {
-        if {$count == 0} {
-            fail "the netlist has no $name units"
-        }
-    }
-    return [list $counts $unit]
-}
 
 proc run_ngspice {deck name} {
     set path [file join $::folder $name.sp]
@@ -67,8 +41,16 @@ foreach cell {cds cds_side ota cmfb bias trim_array} {
         fail "the netlist has no $cell subcircuit"
     }
 }
-lassign [cds_units $netlist] counts unit
+if {[catch {measure::cds_units $netlist} result]} {
+    fail $result
+}
+lassign $result counts unit
 lassign $unit unit_width unit_length
+if {[catch {measure::trim_units $netlist} result]} {
+    fail $result
+}
+lassign $result trim_count trim_unit
+lassign $trim_unit trim_width trim_length
 
 # unit capacitance as the kit simulates it at this corner
 run_ngspice [join [list \
@@ -76,19 +58,26 @@ run_ngspice [join [list \
     ".include $header" \
     "vunit top 0 dc 0 ac 1" \
     "xunit top 0 cap_cmim w=$unit_width l=$unit_length" \
+    "vtrim trim_top 0 dc 0 ac 1" \
+    "xtrim trim_top 0 cap_cmim w=$trim_width l=$trim_length" \
     ".control" \
     "ac lin 1 1meg 1meg" \
     "let unit_f = abs(i(vunit)) / (2 * pi * 1e6)" \
-    "print unit_f" \
+    "let trim_unit_f = abs(i(vtrim)) / (2 * pi * 1e6)" \
+    "print unit_f trim_unit_f" \
     ".endc" \
     ".end"] \n] unit
 set log [read_text [file join $folder unit.log]]
 if {![regexp -line {^unit_f\s*=\s*(\S+)} $log -> unit_farad] || ![string is double -strict $unit_farad] || $unit_farad <= 0} {
     fail "no unit capacitance in unit.log"
 }
+if {![regexp -line {^trim_unit_f\s*=\s*(\S+)} $log -> trim_farad] || ![string is double -strict $trim_farad] || $trim_farad <= 0} {
+    fail "no trim unit capacitance in unit.log"
+}
 set c1 [expr {[dict get $counts c1] * $unit_farad}]
 set c2 [expr {[dict get $counts c2] * $unit_farad}]
 set c3 [expr {[dict get $counts c3] * $unit_farad}]
+set trim [expr {$trim_count * $trim_farad}]
 
 # the stage's core, held in one phase
 proc phase_deck {title phase1 output extra} {
@@ -120,11 +109,10 @@ proc phase_deck {title phase1 output extra} {
         "vp2a p2a 0 $p2" \
         "vp2ab p2ab 0 $p2b" \
         "vtrim_low trim_low 0 0" \
-        "vtrim_high trim_high 0 {vdd}" \
         "xbias ibias_pin vbn vbp vcn vcp vrefn vrefp vguard avdd avss bias" \
         "xcore inp inn outp outn vcm vbn vbp vcn vcp vrefn vrefp vguard p1 p1b p1a p1ab p2 p2b p2a p2ab" \
-        "+ trim_low trim_high trim_low trim_high trim_low trim_high trim_low trim_high trim_low trim_high" \
-        "+ trim_low trim_high avdd avss core" \
+        "+ trim_low trim_low trim_low trim_low trim_low trim_low trim_low" \
+        "+ trim_low trim_low trim_low trim_low trim_low trim_low trim_low avdd avss core" \
         "* dc paths for the floating x nodes; they set the operating point and make no noise" \
         "rdc_p xcore.xp vcm 1e12 noisy=0" \
         "rdc_n xcore.xn vcm 1e12 noisy=0" \
@@ -139,7 +127,10 @@ proc phase_deck {title phase1 output extra} {
         ".end"] \n]
 }
 
-set charge "bcharge charge 0 v = ([expr {$c1 + $c2}] * (v(xcore.xp) - v(xcore.xn))"
+# the trim plates rest on quiet lines through phase 1 and count with c1 and c2. the input pair's
+# gate, about 0.3 pF per side (180 by 0.5 um), is left out: it would add at most 6% to the part
+# of the charge that follows x
+set charge "bcharge charge 0 v = ([expr {$c1 + $c2 + $trim}] * (v(xcore.xp) - v(xcore.xn))"
 append charge " - $c1 * (v(xcore.xcds.xside_p.c1b) - v(xcore.xcds.xside_n.c1b))"
 append charge " - $c2 * (v(xcore.xcds.xside_p.c2b) - v(xcore.xcds.xside_n.c2b))) / $c1"
 
@@ -162,15 +153,13 @@ proc integrated {name} {
     return [measure::integrate_noise $frequencies $densities]
 }
 
-set gain [expr {$c1 / $c2}]
-set phase1 [integrated phase1]
-set phase2 [expr {[integrated phase2] / $gain}]
-set series [expr {$c3 * ($c1 + $c2) / ($c1 + $c2 + $c3)}]
-set hold [expr {sqrt(2.0) * [measure::ktc_referred $temperature $series $c1]}]
-set total [measure::root_sum_square [list $phase1 $phase2 $hold]]
+if {[catch {measure::stage_noise $temperature $c1 $c2 $c3 $trim [integrated phase1] [integrated phase2]} terms]} {
+    fail $terms
+}
 
 puts [format "c1_pf = %.4g" [expr {$c1 * 1e12}]]
-puts [format "phase1_uvrms = %.4g" [expr {$phase1 * 1e6}]]
-puts [format "phase2_uvrms = %.4g" [expr {$phase2 * 1e6}]]
-puts [format "hold_switch_uvrms = %.4g" [expr {$hold * 1e6}]]
-puts [format "input_uvrms = %.4g" [expr {$total * 1e6}]]
+puts [format "trim_pf = %.4g" [expr {$trim * 1e12}]]
+puts [format "phase1_uvrms = %.4g" [expr {[dict get $terms phase1] * 1e6}]]
+puts [format "phase2_uvrms = %.4g" [expr {[dict get $terms phase2] * 1e6}]]
+puts [format "hold_switch_uvrms = %.4g" [expr {[dict get $terms hold] * 1e6}]]
+puts [format "input_uvrms = %.4g" [expr {[dict get $terms total] * 1e6}]]

@@ -39,16 +39,49 @@ proc post_gain {} {
 proc post_settle {} {
     lassign [samples settle] starts ends finals
     report error_pct [measure::settle_error_pct $starts $ends $finals]
+    report_coupling
 }
 
-# outputs within 1 mV and x within 5 mV of their final values, from both starting rails
+proc post_core_settle {} {
+    lassign [samples core_settle] starts ends finals
+    report error_pct [measure::settle_error_pct $starts $ends $finals]
+    report_coupling
+}
+
+# net x-to-output coupling of the extracted core that the run simulated
+proc report_coupling {} {
+    set path [file join $::env(SIGNOFF_DIR) cells.spice]
+    if {[catch {open $path} handle]} {
+        error "no netlist $path"
+    }
+    set netlist [read $handle]
+    close $handle
+    set coupling [measure::coupling_ff $netlist]
+    report coupling_p_ff [dict get $coupling p]
+    report coupling_n_ff [dict get $coupling n]
+}
+
+# outputs within 1 mV and x within 5 mV of their final values, in every run, counted from the
+# rise of reset; the rail starts must differ in their first two samples, or the clamps did not hold.
+# the common mode of x is restored only through c3, about seven cycles a time constant, and may
+# still be moving at the end of the run: its approach is then extrapolated
 proc post_startup {} {
-    lassign [samples startup] times low_out low_xp low_xn high_out high_xp high_xn
+    lassign [samples startup] times ramp_reset ramp_out ramp_xp ramp_xn rail_reset low_out low_xp low_xn high_out high_xp high_xn
+    set runs [list \
+        [lindex $ramp_reset 0] [list $ramp_out] [list $ramp_xp $ramp_xn] \
+        [lindex $rail_reset 0] [list $low_out $high_out] [list $low_xp $low_xn $high_xp $high_xn]]
     set worst 0.0
-    foreach {values tolerance} [list $low_out 1e-3 $low_xp 5e-3 $low_xn 5e-3 $high_out 1e-3 $high_xp 5e-3 $high_xn 5e-3] {
-        set worst [expr {max($worst, [measure::settle_time $times $values $tolerance])}]
+    foreach {reset outputs xs} $runs {
+        set after [lmap time $times {expr {$time - $reset}}]
+        foreach values $outputs {
+            set worst [expr {max($worst, [measure::settle_time $after $values 1e-3])}]
+        }
+        foreach values $xs {
+            set worst [expr {max($worst, [measure::settle_time_extrapolated $after $values 5e-3])}]
+        }
     }
     report settle_us $worst
+    report first_difference_v [measure::first_difference [list $low_out $low_xp $low_xn] [list $high_out $high_xp $high_xn] 2]
 }
 
 set bench [lindex $argv 0]

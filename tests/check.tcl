@@ -35,6 +35,14 @@ proc check::near {actual expected tolerance} {
     }
 }
 
+proc check::same {actual expected} {
+    if {$actual ne $expected} {
+        fail "got '$actual', expected '$expected'"
+    } else {
+        pass
+    }
+}
+
 proc check::errors {body pattern} {
     if {[catch {uplevel 1 $body} message]} {
         if {[string match $pattern $message]} {

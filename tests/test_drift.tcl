@@ -19,6 +19,32 @@ check::case drift_garbled_offset_fails {
     check::errors {measure::drift_uv_per_k -40 nan 105 0.1} "*needs numbers*"
 }
 
+# supply shift: offset at the high supply minus offset at the low one, in mV
+
+source [file join $root scripts drift.tcl]
+
+check::case supply_shift_known_answer {
+    # +9.50 mV at 3.0 V and +9.53 mV at 3.6 V
+    check::near [drift::supply_shift_mv 3.0 9.50 3.6 9.53] 0.03 1e-9
+}
+
+check::case supply_shift_high_supply_first {
+    # the run that starts at 3.6 V reads the high supply first
+    check::near [drift::supply_shift_mv 3.6 9.53 3.0 9.50] 0.03 1e-9
+}
+
+check::case supply_shift_falling_offset_is_negative {
+    check::near [drift::supply_shift_mv 3.0 9.53 3.6 9.50] -0.03 1e-9
+}
+
+check::case supply_shift_same_supply_fails {
+    check::errors {drift::supply_shift_mv 3.3 9.50 3.3 9.53} "*two different supplies*"
+}
+
+check::case supply_shift_garbled_offset_fails {
+    check::errors {drift::supply_shift_mv 3.0 9.50 3.6 -nan} "*needs numbers*"
+}
+
 # values printed by ngspice
 
 check::case printed_value_read {
@@ -44,7 +70,7 @@ file mkdir $drift_folder
 
 proc drift_script {netlist} {
     set settings [list SIGNOFF_HEADER [file join $::drift_folder none.spice] SIGNOFF_NETLIST $netlist \
-        SIGNOFF_DIR $::drift_folder]
+        SIGNOFF_DIR $::drift_folder SIGNOFF_VDD 3.3 SIGNOFF_TEMP 27]
     return [check::run_script [file join $::root scripts drift.tcl] $settings]
 }
 

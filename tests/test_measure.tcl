@@ -181,3 +181,115 @@ check::case settle_time_late_glitch_counts {
 check::case settle_time_unsettled_fails {
     check::errors {measure::settle_time {0.5 1.0 1.5} {0.3 0.2 0.1} 0.001} "*not settled*"
 }
+
+# noise estimate of the stage
+
+set handle [open [file join $root tests cases noise_units.spice]]
+set units_netlist [read $handle]
+close $handle
+
+check::case cds_units_counted {
+    lassign [measure::cds_units $units_netlist] counts unit
+    set found [list [dict get $counts c1] [dict get $counts c2] [dict get $counts c3] $unit]
+    check::same $found {16 4 2 {12.86u 12.86u}}
+}
+
+check::case trim_units_counted_on_one_side {
+    lassign [measure::trim_units $units_netlist] count unit
+    check::same [list $count $unit] {64 {1.15u 1.15u}}
+}
+
+check::case trim_units_missing_fails {
+    check::errors {measure::trim_units ".subckt cds_side a b\n.ends"} "*no trim_array*"
+}
+
+# 4, 1 and 0.5 pF with 0.14 pF of trim plates at 105 C: the phase-2 output
+# noise comes back through the gain of 4, and the hold switch's kT on 0.456 pF
+# through c1, once per side
+set known_terms [measure::stage_noise 105 4e-12 1e-12 0.5e-12 0.14e-12 50e-6 100e-6]
+
+check::case stage_noise_phase2_through_gain {
+    check::near [dict get $known_terms phase2] 25.0e-6 0.1e-6
+}
+
+check::case stage_noise_hold_through_c1_both_sides {
+    check::near [dict get $known_terms hold] 17.24e-6 0.05e-6
+}
+
+check::case stage_noise_total {
+    check::near [dict get $known_terms total] 58.50e-6 0.1e-6
+}
+
+check::case stage_noise_without_trim_plates {
+    set terms [measure::stage_noise 105 4e-12 1e-12 0.5e-12 0 50e-6 100e-6]
+    check::near [dict get $terms hold] 17.21e-6 0.02e-6
+}
+
+check::case stage_noise_negative_term_fails {
+    check::errors {measure::stage_noise 105 4e-12 1e-12 0.5e-12 0 -1e-6 100e-6} "*negative*"
+}
+
+check::case first_difference_known {
+    check::near [measure::first_difference {{0 1 5} {2 2 2}} {{0.5 1 0} {2 4 9}} 2] 2.0 1e-12
+}
+
+check::case first_difference_either_order {
+    check::near [measure::first_difference {{0.5 1 0} {2 4 9}} {{0 1 5} {2 2 2}} 2] 2.0 1e-12
+}
+
+check::case first_difference_short_record_fails {
+    check::errors {measure::first_difference {{0}} {{1}} 2} "*fewer than 2*"
+}
+
+check::case first_difference_garbled_fails {
+    check::errors {measure::first_difference {{0 x}} {{1 2}} 2} "*not a number*"
+}
+
+# x-to-output coupling: xp carries 0.3 fF to outn and 0.1 fF to outp in two pieces, written in
+# both node orders; xn carries 0.1 fF to outp and 0.25 fF to outn
+set coupling_netlist ".subckt core xp xn outp outn
+Cw1 outn xp 3e-16
+Cw2 xp outp 0.5e-16
+Cw3 outp xp 0.5e-16
+Cw4 xn outp 1e-16
+Cw5 outn xn 2.5e-16
+Cw6 xp avss 9e-15
+.ends"
+
+check::case coupling_same_side_less_cross_side {
+    check::near [dict get [measure::coupling_ff $coupling_netlist] p] 0.2 1e-9
+}
+
+check::case coupling_negative_when_cross_side_larger {
+    check::near [dict get [measure::coupling_ff $coupling_netlist] n] -0.15 1e-9
+}
+
+check::case coupling_without_core_fails {
+    check::errors {measure::coupling_ff ".subckt cds a b\n.ends"} "*no core*"
+}
+
+check::case coupling_garbled_value_fails {
+    check::errors {measure::coupling_ff ".subckt core xp outn\nC1 xp outn 1f\n.ends"} "*not a number*"
+}
+
+# a node 64 mV from its final value that halves its distance every 0.5 us comes within 5 mV
+# four samples after the last, 2.0 us later
+check::case settle_extrapolated_geometric {
+    check::near [measure::settle_time_extrapolated {0.5 1.0 1.5 2.0} {1.088 1.344 1.472 1.536} 0.005] 4.0 1e-9
+}
+
+check::case settle_extrapolated_falling {
+    check::near [measure::settle_time_extrapolated {0.5 1.0 1.5 2.0} {2.112 1.856 1.728 1.664} 0.005] 4.0 1e-9
+}
+
+check::case settle_extrapolated_settled_inside_run {
+    check::near [measure::settle_time_extrapolated {0.5 1.0 1.5 2.0 2.5} {0.3 0.1 0.0105 0.0101 0.0100} 0.001] 1.5 1e-12
+}
+
+check::case settle_extrapolated_diverging_fails {
+    check::errors {measure::settle_time_extrapolated {0.5 1.0 1.5 2.0} {1.6 1.61 1.63 1.67} 0.005} "*not approaching*"
+}
+
+check::case settle_extrapolated_uneven_ratio_fails {
+    check::errors {measure::settle_time_extrapolated {0.5 1.0 1.5 2.0} {1.5 1.58 1.6 1.61} 0.005} "*not approaching*"
+}

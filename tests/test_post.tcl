@@ -32,3 +32,29 @@ check::case post_missing_samples_fail {
 check::case post_unknown_bench_fails {
     check::errors {post_figure nobench $post_cases error_pct} "*no figures*"
 }
+
+# start-up: the rail starts settle 1.2 us after their reset at 0.3 us and the ramp start 1.05 us
+# after its reset at 0.45 us; in the second folder the ramp start settles last, 1.55 us after
+check::case post_startup_rail_start_worst {
+    check::near [post_figure startup $post_cases settle_us] 1.2 1e-9
+}
+
+check::case post_startup_ramp_start_worst {
+    check::near [post_figure startup [file join $root tests cases post_ramp_worst] settle_us] 1.55 1e-9
+}
+
+check::case post_startup_rail_starts_differ {
+    check::near [post_figure startup $post_cases first_difference_v] 3.3 1e-9
+}
+
+check::case post_settle_coupling_from_netlist {
+    check::near [post_figure settle $post_cases coupling_p_ff] 0.02 1e-9
+}
+
+check::case post_core_settle_error {
+    check::near [post_figure core_settle $post_cases error_pct] 0.05 1e-6
+}
+
+check::case post_settle_without_netlist_fails {
+    check::errors {post_figure settle [file join $root tests cases post_no_netlist] error_pct} "*no netlist*"
+}

@@ -6,9 +6,10 @@ loicds is a fully differential switched-capacitor amplifier with a gain of 4 in 
 INP,INN -> [ C1 ] -> X -> [ OTA ] -> OUTP,OUTN -> ADC (4 pF per side, phase 2)
                      |       ^  |
                 [ trim array ]  |  [ C2, C3 ]  [ CMFB ]  [ comparator + crossing pair ]
-IBIAS -> [ bias ] ---+          |                                |
-CLK, RST_N -> [ clock generator ] -> [ level shifters ] -> switches, array, comparator
-CLK, TRIM_START, TRIM_LOAD, TRIM_IN -> [ trim controller ] <- CMP_OUT ; TRIM[5:0], POL, CMP_EN ->
+                     ^          |                                |
+IBIAS -> [ bias ] -> [ trim drive: latches, plate drivers, reference ]
+CLK, RST_N -> [ clock generator ] -> [ level shifters ] -> switches, trim drive, comparator
+CLK, TRIM_START, TRIM_LOAD, TRIM_IN -> [ trim controller ] <- CMP_OUT ; TRIM[6:0], POL, CMP_EN ->
 ```
 
 ## Results
@@ -64,20 +65,25 @@ The project needs `signoff`, the sign-off command of this machine image, which j
 
 | Command | What it does |
 |---|---|
-| `make` | compiles the trim controller for ngspice's d_cosim and runs the function bench at the typical corner |
-| `make check` | the unit tests, then `signoff run` on each configuration in `signoff/`, then the pending list |
+| `make` | compiles the trim controller for ngspice's d_cosim, draws and extracts the core, and runs the function bench at the typical corner |
+| `make layout` | draws the core in Magic (`build/layout/core.gds`), extracts it and merges its transistor fingers (`build/extracted/core_merged.spice`) |
+| `make rules` | the project's measure of the kit's rules LU.b and the wide-metal spacings on the drawn core |
+| `make check` | the unit tests, the rule script, then `signoff run` on each configuration in `signoff/`, then the pending list |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.rst`) |
 | `signoff sim signoff/loicds.toml BENCH --corner tt` | one bench at one corner, while designing |
 
-`.ci/run` installs the Debian packages it uses and checks that ngspice (with its ivlng library), Icarus Verilog, tclsh, `signoff` and the IHP SG13G2 kit under `$PDK_ROOT` are present, then runs `make check`.
+`.ci/run` installs the Debian packages it uses and checks that ngspice (with its ivlng library), Icarus Verilog, tclsh, Magic, KLayout, Netgen, `signoff` and the IHP SG13G2 kit under `$PDK_ROOT` are present, then runs `make check`.
 
 ## Contents
 
 | Path | Content |
 |---|---|
-| `circuits/` | hand-written SPICE, one block a file (`control_shifter.spice` is the small level shifter of the trim and polarity lines); `core.spice` and `loicds.spice` are the levels above and are included by the benches |
+| `circuits/` | hand-written SPICE, one block a file (`control_shifter.spice` is the small level shifter of the trim and polarity lines, `trim_drive.spice` the trim latches, plate drivers and plate reference outside the core); `core.spice` is the drawn core's schematic, the LVS reference of its layout, and `loicds.spice` the level above, included by the benches |
+| `layout/` | `core.tcl`, the Magic script that draws the core from the kit's device generators, and `extract.toml`, the configuration that extracts it for `make layout` |
+| `crossings/` | the configuration of the crossing corners for `make crossings` |
 | `benches/` | ngspice decks, the shared fixture and the controller's d_cosim wrapper |
 | `rtl/trim_ctrl.sv` | trim controller |
-| `scripts/` | in Tcl: the noise estimate and the drift run (command benches), and the figures computed from bench samples |
+| `scripts/` | in Tcl: the noise estimate and the drift run (command benches), the figures computed from bench samples, the finger merge of the extracted core and the layout rule script; `layout_png.py` (KLayout takes Python or Ruby) draws `doc/layout.png` |
 | `tests/` | unit tests of the project's own measurements (`tclsh tests/run.tcl`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design notes, the design review and the failures met |
+| `doc/` | verification notes with the CPU time of each bench, the design review, the failures met, the crossings record and a picture of the drawn core (`layout.png`) |
