@@ -24,9 +24,8 @@ two-cycle wait, which added H1 to H3. Where a finding is not covered yet, the ro
      - The clock generator holds phase 2a on while RST_N is low and for four cycles after it
        rises, so 1a and 2a are on together in every phase 1 and tie X to VCM through the C3
        plate switches. 1a runs free, so C2 closes the loop in every phase 2 of the hold.
-     - ``startup`` bench, X started at either rail with RST_N low through the supply ramp:
-       2.5 us at tt, ss_hot and ss_cold on the schematic; at ff_cold the run stops on the
-       time step collapse (pending).
+     - ``startup`` bench at every corner: from zero supplies, and with the supplies up from X,
+       the booster outputs and the CMFB node at either rail (L4), on the extracted core.
        ``clocks`` bench checks the release (``hold_ok``).
    * - R2
      - A net X-to-output coupling of 0.5 fF and a gain of 85 dB leave 0.08% on the first sample
@@ -36,9 +35,9 @@ two-cycle wait, which added H1 to H3. Where a finding is not covered yet, the ro
        0.015% for dynamic settling.
      - ``settle`` bench at every corner; it prints the finite-gain term that the OTA's DC gain
        at the ends of the swing predicts (``predicted_pct``) beside the measured error: 125.8 dB
-       and 2.8e-4 % against 2.1e-3 % measured at tt, schematic (``signoff sim`` of the settle
-       bench). The net coupling from the extracted core is not measured because the core is not
-       drawn.
+       and 2.8e-4 % against 9.2e-3 % measured at tt on the extracted core (``signoff sim`` of
+       the settle bench), and the net coupling of each side read from the extraction, -0.002 and
+       0 fF against the 0.1 fF of the budget. ``core_settle`` holds the core alone to 0.05%.
    * - R3
      - Settled DC inputs hide a low OTA gain and the coupling.
      - moderate
@@ -49,7 +48,7 @@ two-cycle wait, which added H1 to H3. Where a finding is not covered yet, the ro
      - serious
      - Each plate rests through phase 1 and steps only while phase 1 is low.
      - ``trim`` bench prints the offset change of one code step (``step_mv``), read between
-       the first two trial codes of the search (0 and +16 or -16).
+       the first two trial codes of the search (0 and +32 or -32).
    * - R5
      - Output headroom was budgeted at the cold corner, where saturation voltages are smallest.
      - serious
@@ -70,8 +69,8 @@ two-cycle wait, which added H1 to H3. Where a finding is not covered yet, the ro
      - serious
      - Benches kept short, the drift bench loads a code instead of searching.
      - The README's run line gives the wall time and CPU minutes of the last whole run, and
-       ``doc/verification.rst`` tables each bench's share. It is still over the 200 of the plan;
-       the pending list holds it as ``cpu_budget``.
+       ``doc/verification.rst`` tables each bench's share, and the pending list holds
+       ``cpu_budget`` while the run is over 180 CPU minutes.
    * - R8
      - 40 V/us per side into 6.6 pF needs an OTA of 1.06 mA.
      - moderate

@@ -180,64 +180,82 @@ collapse).
 CPU time
 --------
 
-The whole ``make check`` of commit c5e104e (``bash .ci/run`` in a fresh clone with an empty
-HOME, 8 cores) took 21 minutes of wall time and 164 CPU minutes (9,824 s of user and system
-time from ``/usr/bin/time``), within the plan's 200 and the 180 that a 2-core CI machine needs
-to finish in 120 minutes. Each ngspice run uses one thread and ``signoff`` ran eight at a time
-on the eight cores, so the share of each bench below is the sum of its runs' wall times, from
-the first file written in each run folder to the last. The shares add up to 164 minutes, and
-the unit tests, the controller's compile and ``signoff`` itself take the rest. The trim, drift and clocks
-benches, unchanged between the whole runs of commits bfe75ae and c5e104e, took 16, 12 and 25%
-less CPU time in the second, so a whole run's CPU time moves by that much on this machine.
+The whole ``make check`` of commit da037e0 (``bash .ci/run`` in a fresh clone with an empty HOME,
+8 cores) took 63 minutes of wall time and 311 CPU minutes (18,635 s of user and
+system time from ``/usr/bin/time``), over the 180 that a 2-core CI machine needs to finish in 120
+minutes. Other runs shared the machine for part of it, which on this machine has moved the CPU
+time of unchanged benches by up to 25% before. Each ngspice run uses one thread and ``signoff``
+ran eight at a time, so the share of each bench below is the sum of its runs' wall times, from
+the first file written in each run folder to the last; the shares add up to 307 minutes, and
+the unit tests, the layout, the controller's compile and ``signoff`` itself take the rest. The
+core's settling deck is slow on the shielded core (``doc/failures.rst``). The drift bench's
+four runs stopped at once in that run, because its cell list lacked the drawn core; the list
+was mended after the run and the bench checked at tt alone.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Configuration and bench
      - Runs
      - Simulated time of one run
      - CPU minutes
-   * - trim
-     - 14 (4 corners, 10 mismatch samples)
-     - 8.5 us
-     - 66.6
-   * - settle
+   * - loicds trim
+     - 14
+     - 9.5 us
+     - 82.4
+   * - core core_settle
+     - 3
+     - 8.1 us, the core alone
+     - 74.6
+   * - loicds startup
+     - 4
+     - three transients of 4.15 us
+     - 33.5
+   * - loicds trim_range
+     - 2
+     - 17 us
+     - 31.4
+   * - loicds function
+     - 4
+     - 10.0 us
+     - 24.1
+   * - loicds settle
      - 4
      - 8.1 us and one ac point
      - 22.6
-   * - function
-     - 4
-     - 10.0 us
-     - 21.2
-   * - startup
-     - 4, two transients each
-     - 4.15 us
-     - 15.2
-   * - gain
+   * - loicds gain
      - 4
      - 6.6 us
-     - 14.1
-   * - drift
-     - 4, two ngspice processes each
-     - 3 us
-     - 12.0
-   * - clocks
-     - 8 (supply crossings)
-     - 3.1 us, clock generator and level shifters only
-     - 6.7
-   * - stability
+     - 16.6
+   * - loicds stability
      - 4
      - ac
-     - 2.4
-   * - power
+     - 9.4
+   * - loicds clocks
+     - 8
+     - 3.1 us, clock generator and level shifters only
+     - 7.9
+   * - loicds power
      - 1
      - 4.5 us
-     - 2.2
-   * - noise
+     - 2.7
+   * - loicds faults
+     - 1
+     - the planted faults
+     - 1.2
+   * - loicds noise
      - 4
      - .noise
-     - 0.9
-   * - control_shifter
-     - 8 (supply crossings)
+     - 0.4
+   * - core faults
+     - 1
+     - the planted faults
+     - 0.1
+   * - loicds control_shifter
+     - 8
      - 1.5 us, one shifter
      - 0.1
+   * - loicds drift
+     - 4
+     - 3 us at -40 and 105 C, 4.5 us with the supply step
+     - 0.0

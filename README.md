@@ -14,27 +14,28 @@ CLK, TRIM_START, TRIM_LOAD, TRIM_IN -> [ trim controller ] <- CMP_OUT ; TRIM[6:0
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads). Nothing is drawn or extracted yet, and the model is not built. The table is the `spec/table.md` that the last whole run wrote, copied unchanged.
+The core (OTA, CMFB, CDS network and the trim capacitors on X) is drawn, and every whole-stage bench simulates its extraction: the function, gain, settle, trim, trim range, drift, start-up and power rows below are on the extracted core with the other blocks as schematics. The stability and noise rows hold the OTA, CMFB and CDS network as schematics, which carry no wire loads once the core is drawn, and the clock and control-shifter rows are schematics of their blocks. The first row is the core alone (`signoff/core.toml`), extracted. The model, the logic bench and the flow are not built. The tables are the `spec/table.md` files that the last whole run wrote, the core's row first; the status column of the whole-stage table says "schematic" for every row because that configuration is of kind models, whatever netlist the bench simulated.
 
-Run: commit eab8176, `bash .ci/run` in a fresh clone with an empty HOME, started 2026-12-24 23:36 UTC, wall time 29 minutes, 217 CPU minutes (13,036 s of user and system time, from `/usr/bin/time`) on 8 cores, last line `SIGNOFF OPEN` with every failing item on the pending list. That is over the plan's 200 and the 180 that a 2-core CI machine needs, and stands in the pending list as `cpu_budget`. The run of commit c5e104e, before the `trim_range` bench, took 164 CPU minutes; `doc/verification.rst` tables its benches.
+Run: commit da037e0, `bash .ci/run` in a fresh clone with an empty HOME, started 2026-12-25 05:10 UTC, wall time 63 minutes, 311 CPU minutes (18,635 s of user and system time, from `/usr/bin/time`) on 8 cores, last lines `SIGNOFF PASS core` and `SIGNOFF OPEN loicds`, with every failing item of the second on the pending list. Other runs shared the machine for part of it. That is over the 180 CPU minutes that a 2-core CI machine needs, and stands in the pending list as `cpu_budget`; `doc/verification.rst` tables the benches.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sampled output against 4 x input, offset removed, typical corner | at most 0.5 | 0.0027902 | % | tt | 0.0027902 | 0.0027902 | met on the schematic |
-| Sampled output against 4 x input, offset removed | at most 0.5 | 0.0037414 | % | ss_hot | 0.001202 | 0.0037414 | met on the schematic |
-| Closed-loop gain error | at most 0.3 | 0.00275 | % | tt | 0.0008125 | 0.00275 | met on the schematic |
-| Error of a 1.6 V differential output step at the end of phase 2, 2 MS/s | at most 0.05 | 0.0034376 | % | ss_hot | 0.000375 | 0.0034376 | met on the schematic |
-| Input-referred noise over Nyquist at 105 C, estimate from .noise and kT/C | at most 100 | 77.51 | uV | ff_cold temp=105 | 73.74 | 77.51 | met on the schematic |
-| Input-referred offset after a trim run at the corner | at most 0.4 | 0.27697 | mV | ff_cold | 0.21845 | 0.27697 | met on the schematic |
-| Input-referred offset left after a trim run with known input offsets near both ends of the range, the worse of the two | at most 0.4 | 0.67343 | mV | ss_cold | 0.017647 | 0.67343 | missed on the schematic |
-| Input-referred offset after a trim run, mismatch samples | at most 0.4 | 0.26032 | mV | tt sample 10 | 0.0038258 | 0.26032 | met on the schematic |
-| Input-referred offset before trim, printed | no limit | 0.0024072 | mV | tt | 0.0020681 | 0.0024663 | measured on the schematic (stretch) |
-| Input-referred offset before trim, sigma of the mismatch samples | at most 3 | 0.0077619 | mV | tt, sigma of 10 samples | 0.0077619 | 0.0077619 | met on the schematic (stretch) |
-| Offset drift at a fixed code, printed | no limit | -0.013951 | uV/K | tt | -0.014319 | -0.012769 | measured on the schematic (stretch) |
-| OTA phase margin with its loads, worst loop and phase | at least 55 | 69.031 | deg | ff_cold | 69.031 | 72.374 | met on the schematic |
-| CMFB phase margin with its loads, worst phase | at least 50 | 80.358 | deg | ff_cold | 80.358 | 85.707 | met on the schematic |
-| Start-up from zero supplies until outputs and OTA inputs settle | at most 20 | 1 | us | tt | 0.5 | 1 | met on the schematic |
-| Supply current, analog and logic, in operation | at most 1.4 | 0.78039 | mA | tt | 0.78039 | 0.78039 | met on the schematic |
+| Error of a 1.6 V differential output step of the core alone at the end of phase 2, 2 MS/s, with the ADC load | at most 0.05 | 0.0087506 | % | ss_hot | 0.0060003 | 0.0087506 | met on the extracted core |
+| Sampled output against 4 x input, offset removed, typical corner | at most 0.5 | 0.003984 | % | tt | 0.003984 | 0.003984 | met on the schematic |
+| Sampled output against 4 x input, offset removed | at most 0.5 | 0.0051488 | % | ff_cold | 0.0025602 | 0.0051488 | met on the schematic |
+| Closed-loop gain error | at most 0.3 | 0.018281 | % | ss_hot | 0.0051875 | 0.018281 | met on the schematic |
+| Error of a 1.6 V differential output step at the end of phase 2, 2 MS/s | at most 0.05 | 0.01175 | % | ss_hot | 0.0047501 | 0.01175 | met on the schematic |
+| Input-referred noise over Nyquist at 105 C, estimate from .noise and kT/C | at most 100 | 76.84 | uV | tt temp=105 | 64.38 | 76.84 | met on the schematic |
+| Input-referred offset after a trim run at the corner | at most 0.4 | 0.16976 | mV | ss_hot | 0.15215 | 0.16976 | met on the schematic |
+| Input-referred offset left after a trim run with known input offsets near both ends of the range, the worse of the two | at most 0.4 | 0.1459 | mV | ff_cold | 0.11613 | 0.1459 | met on the schematic |
+| Input-referred offset after a trim run, mismatch samples | at most 0.4 | 0.1934 | mV | tt sample 7 | 0.00069756 | 0.1934 | met on the schematic |
+| Input-referred offset before trim, printed | no limit | -0.0058378 | mV | tt | -0.0066231 | -0.0048094 | measured on the schematic (stretch) |
+| Input-referred offset before trim, sigma of the mismatch samples | at most 3 | 0.0065539 | mV | tt, sigma of 10 samples | 0.0065539 | 0.0065539 | met on the schematic (stretch) |
+| Offset drift at a fixed code, printed | no limit |  | uV/K |  |  |  | not measured (stretch) |
+| OTA phase margin with its loads, worst loop and phase | at least 55 | 68.404 | deg | ff_cold | 68.404 | 71.862 | met on the schematic |
+| CMFB phase margin with its loads, worst phase | at least 50 | 86.593 | deg | ff_cold | 86.593 | 94.529 | met on the schematic |
+| Start-up from zero supplies until outputs and OTA inputs settle | at most 20 | 2.2 | us | tt | 2.2 | 2.2 | met on the schematic |
+| Supply current, analog and logic, in operation | at most 1.4 | 0.79253 | mA | tt | 0.79253 | 0.79253 | met on the schematic |
 | Settled model output against the transistors, % of full scale | at most 0.1 |  | % |  |  |  | not measured |
 | THD at -1 dBFS, model | at most -75 |  | dBc |  |  |  | not measured (stretch) |
 | Self-checking bench of the trim controller around the model | at most 0 |  |  |  |  |  | not measured |
@@ -55,7 +56,7 @@ Run: commit eab8176, `bash .ci/run` in a fresh clone with an empty HOME, started
 | Delay of a trim or polarity line through its level shifter, AVDD 3.6 V with DVDD 1.08 V | at most 50 | 2.377 | ns | ss_cold temp=105 vdd=3.6 vdd_logic=1.08 | 1.242 | 2.377 | met on the schematic |
 | Delay of a trim or polarity line through its level shifter, AVDD 3.0 V with DVDD 1.32 V | at most 50 | 2.552 | ns | ss_cold temp=105 vdd=3.0 vdd_logic=1.32 | 1.333 | 2.552 | met on the schematic |
 
-Every transistor row is measured at every corner and in all ten mismatch samples. The stage's own offset before trim is under 0.01 mV in every run, yet the trim keeps code +1 or -1 at every corner and in several samples, 0.22 to 0.28 mV away: each of its two searches floors its result, so a tie in their first trials becomes one whole 0.25 mV step. The kept code is within one step of ideal, as designed, and inside the 0.4 mV limit; a rounding last step is the open repair of design review finding L2.
+Every transistor row is measured at every corner and in all ten mismatch samples. The trim keeps a code one 0.125 mV step from ideal where the stage's own offset lies near a tie of the first trials, inside the 0.4 mV limit with more than half of it to spare; `trim_range` brings +7.5 mV and -7.5 mV at the inputs back inside the limit at both ends of the supply and passive range. The crossings of the ranges outside the sign-off corners are recorded in `doc/crossings.rst`. The stretch row of offset drift is not measured in that run: the drift bench's cell list lacked the drawn core, so its decks stopped at once. The list was mended after the run, and the bench was run again at tt alone (`signoff sim signoff/loicds.toml drift --corner tt`); it is not yet measured at the other corners.
 
 ## Sign-off
 
