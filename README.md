@@ -56,7 +56,7 @@ Run: commit da037e0, `bash .ci/run` in a fresh clone with an empty HOME, started
 | Delay of a trim or polarity line through its level shifter, AVDD 3.6 V with DVDD 1.08 V | at most 50 | 2.377 | ns | ss_cold temp=105 vdd=3.6 vdd_logic=1.08 | 1.242 | 2.377 | met on the schematic |
 | Delay of a trim or polarity line through its level shifter, AVDD 3.0 V with DVDD 1.32 V | at most 50 | 2.552 | ns | ss_cold temp=105 vdd=3.0 vdd_logic=1.32 | 1.333 | 2.552 | met on the schematic |
 
-Every transistor row is measured at every corner and in all ten mismatch samples. The trim keeps a code one 0.125 mV step from ideal where the stage's own offset lies near a tie of the first trials, inside the 0.4 mV limit with more than half of it to spare; `trim_range` brings +7.5 mV and -7.5 mV at the inputs back inside the limit at both ends of the supply and passive range. The crossings of the ranges outside the sign-off corners are recorded in `doc/crossings.rst`. The stretch row of offset drift is not measured in that run: the drift bench's cell list lacked the drawn core, so its decks stopped at once. The list was mended after the run, and the bench was run again at tt alone (`signoff sim signoff/loicds.toml drift --corner tt`); it is not yet measured at the other corners.
+Every transistor row is measured at every corner and in all ten mismatch samples. The trim keeps a code one 0.125 mV step from ideal where the stage's own offset lies near a tie of the first trials, inside the 0.4 mV limit with more than half of it to spare; `trim_range` brings +7.5 mV and -7.5 mV at the inputs back inside the limit at both ends of the supply and passive range. The crossings of the ranges outside the sign-off corners are recorded in `doc/crossings.rst`. The stretch row of offset drift is not measured in that run: the drift bench's cell list lacked the drawn core, so its decks stopped at once. The list was mended after the run, and the bench was run again at tt alone (`signoff sim signoff/loicds.toml drift --corner tt`, extracted core): -0.974 uV/K at code +63 (10.74 mV at -40 C, 10.60 mV at 105 C), and an offset change of -0.085 mV from AVDD 3.0 to 3.6 V. It is not yet measured at the other corners.
 
 ## Sign-off
 
