@@ -14,47 +14,47 @@ CLK, TRIM_START, TRIM_LOAD, TRIM_IN -> [ trim controller ] <- CMP_OUT ; TRIM[6:0
 
 ## Results
 
-The core (OTA, CMFB, CDS network and the trim capacitors on X) is drawn, and every whole-stage bench simulates its extraction: the function, gain, settle, trim, trim range, drift, start-up and power rows below are on the extracted core with the other blocks as schematics. The stability and noise rows hold the OTA, CMFB and CDS network as schematics, which carry no wire loads once the core is drawn, and the clock and control-shifter rows are schematics of their blocks. The first row is the core alone (`signoff/core.toml`), extracted. The model, the logic bench and the flow are not built. The tables are the `spec/table.md` files that the last whole run wrote, the core's row first; the status column of the whole-stage table says "schematic" for every row because that configuration is of kind models, whatever netlist the bench simulated.
+The core (OTA, CMFB, CDS network and the trim capacitors on X) is drawn, and every whole-stage bench simulates its extraction: the function, gain, settle, trim, trim range, drift, start-up and power rows below are on the extracted core with the other blocks as schematics. The stability and noise rows hold the OTA, CMFB and CDS network as schematics, which carry no wire loads once the core is drawn, and the clock and control-shifter rows are schematics of their blocks. The first row is the core alone (`signoff/core.toml`), extracted. The model, the logic bench and the flow are not built. The tables are the `spec/table.md` files that the last whole run wrote, the core's row first; the status column of the whole-stage table says "schematic" for every row because that configuration is of kind models, so the last column, added here, says which netlist each row simulated.
 
 Run: commit da037e0, `bash .ci/run` in a fresh clone with an empty HOME, started 2026-12-25 05:10 UTC, wall time 63 minutes, 311 CPU minutes (18,635 s of user and system time, from `/usr/bin/time`) on 8 cores, last lines `SIGNOFF PASS core` and `SIGNOFF OPEN loicds`, with every failing item of the second on the pending list. Other runs shared the machine for part of it. That is over the 180 CPU minutes that a 2-core CI machine needs, and stands in the pending list as `cpu_budget`; `doc/verification.rst` tables the benches.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Error of a 1.6 V differential output step of the core alone at the end of phase 2, 2 MS/s, with the ADC load | at most 0.05 | 0.0087506 | % | ss_hot | 0.0060003 | 0.0087506 | met on the extracted core |
-| Sampled output against 4 x input, offset removed, typical corner | at most 0.5 | 0.003984 | % | tt | 0.003984 | 0.003984 | met on the schematic |
-| Sampled output against 4 x input, offset removed | at most 0.5 | 0.0051488 | % | ff_cold | 0.0025602 | 0.0051488 | met on the schematic |
-| Closed-loop gain error | at most 0.3 | 0.018281 | % | ss_hot | 0.0051875 | 0.018281 | met on the schematic |
-| Error of a 1.6 V differential output step at the end of phase 2, 2 MS/s | at most 0.05 | 0.01175 | % | ss_hot | 0.0047501 | 0.01175 | met on the schematic |
-| Input-referred noise over Nyquist at 105 C, estimate from .noise and kT/C | at most 100 | 76.84 | uV | tt temp=105 | 64.38 | 76.84 | met on the schematic |
-| Input-referred offset after a trim run at the corner | at most 0.4 | 0.16976 | mV | ss_hot | 0.15215 | 0.16976 | met on the schematic |
-| Input-referred offset left after a trim run with known input offsets near both ends of the range, the worse of the two | at most 0.4 | 0.1459 | mV | ff_cold | 0.11613 | 0.1459 | met on the schematic |
-| Input-referred offset after a trim run, mismatch samples | at most 0.4 | 0.1934 | mV | tt sample 7 | 0.00069756 | 0.1934 | met on the schematic |
-| Input-referred offset before trim, printed | no limit | -0.0058378 | mV | tt | -0.0066231 | -0.0048094 | measured on the schematic (stretch) |
-| Input-referred offset before trim, sigma of the mismatch samples | at most 3 | 0.0065539 | mV | tt, sigma of 10 samples | 0.0065539 | 0.0065539 | met on the schematic (stretch) |
-| Offset drift at a fixed code, printed | no limit |  | uV/K |  |  |  | not measured (stretch) |
-| OTA phase margin with its loads, worst loop and phase | at least 55 | 68.404 | deg | ff_cold | 68.404 | 71.862 | met on the schematic |
-| CMFB phase margin with its loads, worst phase | at least 50 | 86.593 | deg | ff_cold | 86.593 | 94.529 | met on the schematic |
-| Start-up from zero supplies until outputs and OTA inputs settle | at most 20 | 2.2 | us | tt | 2.2 | 2.2 | met on the schematic |
-| Supply current, analog and logic, in operation | at most 1.4 | 0.79253 | mA | tt | 0.79253 | 0.79253 | met on the schematic |
-| Settled model output against the transistors, % of full scale | at most 0.1 |  | % |  |  |  | not measured |
-| THD at -1 dBFS, model | at most -75 |  | dBc |  |  |  | not measured (stretch) |
-| Self-checking bench of the trim controller around the model | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus, unknown outputs | at most 0 |  |  |  |  |  | not measured |
-| Setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and DRC violations after the flow | at most 0 |  |  |  |  |  | not measured |
-| Non-overlap of phases 1 and 2 at the switch gates, AVDD 3.6 V with DVDD 1.08 V | at least 3 | 5.677 | ns | ff_cold temp=-40 vdd=3.6 vdd_logic=1.08 | 5.677 | 9.552 | met on the schematic |
-| Advance of 1a and 2a before 1 and 2, AVDD 3.6 V with DVDD 1.08 V | at least 1 | 3.531 | ns | ff_cold temp=-40 vdd=3.6 vdd_logic=1.08 | 3.531 | 6.024 | met on the schematic |
-| Switch-gate edge, 10 to 90%, AVDD 3.6 V with DVDD 1.08 V | at most 1 | 0.34708 | ns | ss_cold temp=105 vdd=3.6 vdd_logic=1.08 | 0.21946 | 0.34708 | met on the schematic |
-| Strobe ahead of the opening of phase 2, AVDD 3.6 V with DVDD 1.08 V | at least 5 | 7.603 | ns | ff_cold temp=105 vdd=3.6 vdd_logic=1.08 | 7.603 | 14.662 | met on the schematic |
-| Start-up hold of 2a, on with 1a in each phase 1, released after four cycles, AVDD 3.6 V with DVDD 1.08 V | at least 1 | 1 |  | ss_cold temp=-40 vdd=3.6 vdd_logic=1.08 | 1 | 1 | met on the schematic |
-| Non-overlap of phases 1 and 2 at the switch gates, AVDD 3.0 V with DVDD 1.32 V | at least 3 | 5.328 | ns | ff_cold temp=-40 vdd=3.0 vdd_logic=1.32 | 5.328 | 8.612 | met on the schematic |
-| Advance of 1a and 2a before 1 and 2, AVDD 3.0 V with DVDD 1.32 V | at least 1 | 3.246 | ns | ff_cold temp=-40 vdd=3.0 vdd_logic=1.32 | 3.246 | 5.009 | met on the schematic |
-| Switch-gate edge, 10 to 90%, AVDD 3.0 V with DVDD 1.32 V | at most 1 | 0.37911 | ns | ss_cold temp=105 vdd=3.0 vdd_logic=1.32 | 0.23524 | 0.37911 | met on the schematic |
-| Strobe ahead of the opening of phase 2, AVDD 3.0 V with DVDD 1.32 V | at least 5 | 6.661 | ns | ff_cold temp=105 vdd=3.0 vdd_logic=1.32 | 6.661 | 11.303 | met on the schematic |
-| Start-up hold of 2a, on with 1a in each phase 1, released after four cycles, AVDD 3.0 V with DVDD 1.32 V | at least 1 | 1 |  | ss_cold temp=-40 vdd=3.0 vdd_logic=1.32 | 1 | 1 | met on the schematic |
-| Delay of a trim or polarity line through its level shifter, AVDD 3.6 V with DVDD 1.08 V | at most 50 | 2.377 | ns | ss_cold temp=105 vdd=3.6 vdd_logic=1.08 | 1.242 | 2.377 | met on the schematic |
-| Delay of a trim or polarity line through its level shifter, AVDD 3.0 V with DVDD 1.32 V | at most 50 | 2.552 | ns | ss_cold temp=105 vdd=3.0 vdd_logic=1.32 | 1.333 | 2.552 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Error of a 1.6 V differential output step of the core alone at the end of phase 2, 2 MS/s, with the ADC load | at most 0.05 | 0.0087506 | % | ss_hot | 0.0060003 | 0.0087506 | met on the extracted core | extracted core |
+| Sampled output against 4 x input, offset removed, typical corner | at most 0.5 | 0.003984 | % | tt | 0.003984 | 0.003984 | met on the schematic | extracted core, other blocks schematic |
+| Sampled output against 4 x input, offset removed | at most 0.5 | 0.0051488 | % | ff_cold | 0.0025602 | 0.0051488 | met on the schematic | extracted core, other blocks schematic |
+| Closed-loop gain error | at most 0.3 | 0.018281 | % | ss_hot | 0.0051875 | 0.018281 | met on the schematic | extracted core, other blocks schematic |
+| Error of a 1.6 V differential output step at the end of phase 2, 2 MS/s | at most 0.05 | 0.01175 | % | ss_hot | 0.0047501 | 0.01175 | met on the schematic | extracted core, other blocks schematic |
+| Input-referred noise over Nyquist at 105 C, estimate from .noise and kT/C | at most 100 | 76.84 | uV | tt temp=105 | 64.38 | 76.84 | met on the schematic | schematic |
+| Input-referred offset after a trim run at the corner | at most 0.4 | 0.16976 | mV | ss_hot | 0.15215 | 0.16976 | met on the schematic | extracted core, other blocks schematic |
+| Input-referred offset left after a trim run with known input offsets near both ends of the range, the worse of the two | at most 0.4 | 0.1459 | mV | ff_cold | 0.11613 | 0.1459 | met on the schematic | extracted core, other blocks schematic |
+| Input-referred offset after a trim run, mismatch samples | at most 0.4 | 0.1934 | mV | tt sample 7 | 0.00069756 | 0.1934 | met on the schematic | extracted core, other blocks schematic |
+| Input-referred offset before trim, printed | no limit | -0.0058378 | mV | tt | -0.0066231 | -0.0048094 | measured on the schematic (stretch) | extracted core, other blocks schematic |
+| Input-referred offset before trim, sigma of the mismatch samples | at most 3 | 0.0065539 | mV | tt, sigma of 10 samples | 0.0065539 | 0.0065539 | met on the schematic (stretch) | extracted core, other blocks schematic |
+| Offset drift at a fixed code, printed | no limit |  | uV/K |  |  |  | not measured (stretch) | extracted core, other blocks schematic |
+| OTA phase margin with its loads, worst loop and phase | at least 55 | 68.404 | deg | ff_cold | 68.404 | 71.862 | met on the schematic | schematic |
+| CMFB phase margin with its loads, worst phase | at least 50 | 86.593 | deg | ff_cold | 86.593 | 94.529 | met on the schematic | schematic |
+| Start-up from zero supplies until outputs and OTA inputs settle | at most 20 | 2.2 | us | tt | 2.2 | 2.2 | met on the schematic | extracted core, other blocks schematic |
+| Supply current, analog and logic, in operation | at most 1.4 | 0.79253 | mA | tt | 0.79253 | 0.79253 | met on the schematic | extracted core, other blocks schematic |
+| Settled model output against the transistors, % of full scale | at most 0.1 |  | % |  |  |  | not measured | not built |
+| THD at -1 dBFS, model | at most -75 |  | dBc |  |  |  | not measured (stretch) | not built |
+| Self-checking bench of the trim controller around the model | at most 0 |  |  |  |  |  | not measured | not built |
+| Reset test in Icarus, unknown outputs | at most 0 |  |  |  |  |  | not measured | not built |
+| Setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| Hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| Routing and DRC violations after the flow | at most 0 |  |  |  |  |  | not measured | not built |
+| Non-overlap of phases 1 and 2 at the switch gates, AVDD 3.6 V with DVDD 1.08 V | at least 3 | 5.677 | ns | ff_cold temp=-40 vdd=3.6 vdd_logic=1.08 | 5.677 | 9.552 | met on the schematic | schematic of the clock generator and shifters |
+| Advance of 1a and 2a before 1 and 2, AVDD 3.6 V with DVDD 1.08 V | at least 1 | 3.531 | ns | ff_cold temp=-40 vdd=3.6 vdd_logic=1.08 | 3.531 | 6.024 | met on the schematic | schematic of the clock generator and shifters |
+| Switch-gate edge, 10 to 90%, AVDD 3.6 V with DVDD 1.08 V | at most 1 | 0.34708 | ns | ss_cold temp=105 vdd=3.6 vdd_logic=1.08 | 0.21946 | 0.34708 | met on the schematic | schematic of the clock generator and shifters |
+| Strobe ahead of the opening of phase 2, AVDD 3.6 V with DVDD 1.08 V | at least 5 | 7.603 | ns | ff_cold temp=105 vdd=3.6 vdd_logic=1.08 | 7.603 | 14.662 | met on the schematic | schematic of the clock generator and shifters |
+| Start-up hold of 2a, on with 1a in each phase 1, released after four cycles, AVDD 3.6 V with DVDD 1.08 V | at least 1 | 1 |  | ss_cold temp=-40 vdd=3.6 vdd_logic=1.08 | 1 | 1 | met on the schematic | schematic of the clock generator and shifters |
+| Non-overlap of phases 1 and 2 at the switch gates, AVDD 3.0 V with DVDD 1.32 V | at least 3 | 5.328 | ns | ff_cold temp=-40 vdd=3.0 vdd_logic=1.32 | 5.328 | 8.612 | met on the schematic | schematic of the clock generator and shifters |
+| Advance of 1a and 2a before 1 and 2, AVDD 3.0 V with DVDD 1.32 V | at least 1 | 3.246 | ns | ff_cold temp=-40 vdd=3.0 vdd_logic=1.32 | 3.246 | 5.009 | met on the schematic | schematic of the clock generator and shifters |
+| Switch-gate edge, 10 to 90%, AVDD 3.0 V with DVDD 1.32 V | at most 1 | 0.37911 | ns | ss_cold temp=105 vdd=3.0 vdd_logic=1.32 | 0.23524 | 0.37911 | met on the schematic | schematic of the clock generator and shifters |
+| Strobe ahead of the opening of phase 2, AVDD 3.0 V with DVDD 1.32 V | at least 5 | 6.661 | ns | ff_cold temp=105 vdd=3.0 vdd_logic=1.32 | 6.661 | 11.303 | met on the schematic | schematic of the clock generator and shifters |
+| Start-up hold of 2a, on with 1a in each phase 1, released after four cycles, AVDD 3.0 V with DVDD 1.32 V | at least 1 | 1 |  | ss_cold temp=-40 vdd=3.0 vdd_logic=1.32 | 1 | 1 | met on the schematic | schematic of the clock generator and shifters |
+| Delay of a trim or polarity line through its level shifter, AVDD 3.6 V with DVDD 1.08 V | at most 50 | 2.377 | ns | ss_cold temp=105 vdd=3.6 vdd_logic=1.08 | 1.242 | 2.377 | met on the schematic | schematic of the clock generator and shifters |
+| Delay of a trim or polarity line through its level shifter, AVDD 3.0 V with DVDD 1.32 V | at most 50 | 2.552 | ns | ss_cold temp=105 vdd=3.0 vdd_logic=1.32 | 1.333 | 2.552 | met on the schematic | schematic of the clock generator and shifters |
 
 Every transistor row is measured at every corner and in all ten mismatch samples. The trim keeps a code one 0.125 mV step from ideal where the stage's own offset lies near a tie of the first trials, inside the 0.4 mV limit with more than half of it to spare; `trim_range` brings +7.5 mV and -7.5 mV at the inputs back inside the limit at both ends of the supply and passive range. The crossings of the ranges outside the sign-off corners are recorded in `doc/crossings.rst`. The stretch row of offset drift is not measured in that run: the drift bench's cell list lacked the drawn core, so its decks stopped at once. The list was mended after the run, and the bench was run again at tt alone (`signoff sim signoff/loicds.toml drift --corner tt`, extracted core): -0.974 uV/K at code +63 (10.74 mV at -40 C, 10.60 mV at 105 C), and an offset change of -0.085 mV from AVDD 3.0 to 3.6 V. It is not yet measured at the other corners.
 
