@@ -74,6 +74,19 @@ namespace eval rules {
 
 # layer map
 
+# Appends low..high to a sorted flat list of disjoint intervals, joining it to the last one
+# where they overlap or touch.
+proc rules::append_interval {name low high} {
+    upvar 1 $name result
+    if {[llength $result] && $low <= [lindex $result end]} {
+        if {$high > [lindex $result end]} {
+            lset result end $high
+        }
+    } else {
+        lappend result $low $high
+    }
+}
+
 proc rules::read_lyp {path} {
     variable layer_names
     if {[catch {open $path r} handle]} {
@@ -738,13 +751,7 @@ proc rules::combine_intervals {operation xa xb} {
                     set high [lindex $xb [expr {$j + 1}]]
                     incr j 2
                 }
-                if {[llength $result] && $low <= [lindex $result end]} {
-                    if {$high > [lindex $result end]} {
-                        lset result end $high
-                    }
-                } else {
-                    lappend result $low $high
-                }
+                append_interval result $low $high
             }
             return $result
         }
@@ -981,13 +988,7 @@ proc rules::join_intervals {intervals} {
     set result {}
     foreach pair [lsort -integer -index 0 $pairs] {
         lassign $pair low high
-        if {[llength $result] && $low <= [lindex $result end]} {
-            if {$high > [lindex $result end]} {
-                lset result end $high
-            }
-        } else {
-            lappend result $low $high
-        }
+        append_interval result $low $high
     }
     return $result
 }
