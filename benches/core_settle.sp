@@ -10,6 +10,11 @@ loicds core alone, settling of full-scale output steps of both signs
 * reltol 3e-4 rather than the sign-off 1e-3: at 1e-3 the run at tt stopped on "timestep too small"
 * at 5.5055 us, the rise of phase 1 after the -fs step
 .options reltol=3e-4
+* sparse rather than the sign-off klu. ngspice's klu keeps the pivot order of its first
+* factorisation, made at t = 0 with the supplies at zero, and never tests it again. on this deck
+* newton then failed after 100 iterations at about a quarter of the time points, and a run took
+* 20 to 26 cpu minutes against under one with sparse
+.options sparse
 
 * supplies and references
 * they ramp from zero, as in the stage's fixture, because the operating point with the

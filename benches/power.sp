@@ -11,7 +11,9 @@ vinp sinp 0 pwl(0 0 {ramp} {high} 550n {high} 555n {low} 1050n {low} 1055n {high
 vinn sinn 0 pwl(0 0 {ramp} {low} 550n {low} 555n {high} 1050n {high} 1055n {low} 1550n {low}) r=550n
 
 .save i(vavdd) i(vdvdd)
-.tran 1n 4.5u 2.5u
+* a 10 ns maximum step, because the 1 ns print step would otherwise cap the steps between clock
+* edges
+.tran 1n 4.5u 2.5u 10n
 
 .control
 run

@@ -4,10 +4,6 @@ loicds stability, loop gain of the ota, its boosters and the cmfb
 * sparse: the ac and operating-point analyses of this deck ran with it before klu was chosen for
 * the transients, and with klu the ac run at tt had not ended after 10 minutes
 .options reltol=1e-4 sparse
-.include circuits/bias.spice
-.include circuits/ota.spice
-.include circuits/cmfb.spice
-.include circuits/cds.spice
 
 * one closed stage per phase
 * the ota is placed as its five parts so that tian probes can break the booster loops,
@@ -41,24 +37,36 @@ rp2ab p2b_s p2ab 1k
 
 xbias ibias vbn vbp vcn vcp vrefn vrefp vguard avdd avss bias
 
-xcore xp xn oap oan cmfb vbn vbp vguard gnp_c gnn gpp_c gpn snp snn spp spn avdd avss ota_core
+xcore xp xn oap oan cmfb vbn vbp vguard gnp_c gnn_c gpp_c gpn_c snp snn spp spn avdd avss ota_core
 xboost_np snp vrefn gnp_b vbn vbp vcn avdd avss ota_boost_n
-xboost_nn snn vrefn gnn vbn vbp vcn avdd avss ota_boost_n
+xboost_nn snn vrefn gnn_b vbn vbp vcn avdd avss ota_boost_n
 xboost_pp spp vrefp gpp_b vbn vbp vcp vguard avdd avss ota_boost_p
-xboost_pn spn vrefp gpn vbn vbp vcp vguard avdd avss ota_boost_p
+xboost_pn spn vrefp gpn_b vbn vbp vcp vguard avdd avss ota_boost_p
 
 * tian probes, return side first
 vpr_p outp oap dc 0 ac 0
 ipr_p 0 oap dc 0 ac 0
 vpr_n outn oan dc 0 ac 0
 ipr_n 0 oan dc 0 ac 0
-vpr_bn gnp_c gnp_b dc 0 ac 0
-ipr_bn 0 gnp_b dc 0 ac 0
-vpr_bp gpp_c gpp_b dc 0 ac 0
-ipr_bp 0 gpp_b dc 0 ac 0
+vpr_np gnp_c gnp_b dc 0 ac 0
+ipr_np 0 gnp_b dc 0 ac 0
+vpr_nn gnn_c gnn_b dc 0 ac 0
+ipr_nn 0 gnn_b dc 0 ac 0
+vpr_pp gpp_c gpp_b dc 0 ac 0
+ipr_pp 0 gpp_b dc 0 ac 0
+vpr_pn gpn_c gpn_b dc 0 ac 0
+ipr_pn 0 gpn_b dc 0 ac 0
 
 xcmfb outp outn vcm cmfb vbn p1 p1b p2 p2b avdd avss cmfb
 xcds sig_p sig_n xp xn outp outn vcm p1 p1b p1a p1ab p2 p2b p2a p2ab avdd avss cds
+* trim plates on quiet driver outputs
+xtrim xp xn avss avss avss avss avss avss avss avss avss avss avss avss avss avss avss trim_array
+
+* wiring of the drawn core, written from the extraction by scripts/stability.tcl
+.include wire_loads.spice
+* estimated wire from the core edge to the adc and comparator, as in the stage
+cw_outp outp avss 30f
+cw_outn outn avss 30f
 
 * adc sampling load
 xs_adc_pn outp p2 adc_p avss sg13_hv_nmos w=10u l=0.45u ng=2
@@ -85,48 +93,62 @@ ldc_cm cm_dc cmfb 1e12
 xph1 stage ph1=1 ph2=0
 xph2 stage ph1=0 ph2=1
 
-.param gain_fixture_on=1
-.include benches/ota_gain.spice
-
 .control
 set noaskquit
 
-* differential (180) and common-mode (0) loops of both stages
-* the stages are symmetric, so the outn side response is the mirror of the outp one and a
-* one-sided injection gives both modes
-foreach c 1 2
-  alter @v.xph{$c}.vpr_p[acmag] = 1
-end
+* operating point of each stage
 set before = $curplot
-ac dec 10 100 3g
+op
 strcmp same $curplot $before
 if $same = 0
   set failed
 end
-foreach shift 180 0
-  let k = cos($shift*pi/180)
-  foreach c 1 2
-    let tv{$shift}_{$c} = -(v(xph{$c}.oap) + k*v(xph{$c}.oan))/(v(xph{$c}.outp) + k*v(xph{$c}.outn))
+foreach c 1 2
+  foreach node outp outn xp xn cmfb vcm
+    let level = v(xph{$c}.{$node})
+    echo "phase{$c}_{$node}_v = $&level"
   end
 end
-set plot_v = $curplot
 
-foreach c 1 2
-  alter @v.xph{$c}.vpr_p[acmag] = 0
-  alter @i.xph{$c}.ipr_p[acmag] = 1
-end
-set before = $curplot
-ac dec 10 100 3g
-strcmp same $curplot $before
-if $same = 0
-  set failed
-end
+* differential (180) and common-mode (0) loops of both stages
+* both sides are driven, half each, because the extracted wiring is not symmetric and a
+* one-sided drive would mix the modes
 foreach shift 180 0
+  foreach c 1 2
+    alter @v.xph{$c}.vpr_p[acmag] = 0.5
+    alter @v.xph{$c}.vpr_n[acmag] = 0.5
+    alter @v.xph{$c}.vpr_n[acphase] = $shift
+  end
+  set before = $curplot
+  ac dec 10 100 3g
+  strcmp same $curplot $before
+  if $same = 0
+    set failed
+  end
+  let k = cos($shift*pi/180)
+  foreach c 1 2
+    let tv_{$c} = -(v(xph{$c}.oap) + k*v(xph{$c}.oan))/(v(xph{$c}.outp) + k*v(xph{$c}.outn))
+  end
+  set plot_v = $curplot
+
+  foreach c 1 2
+    alter @v.xph{$c}.vpr_p[acmag] = 0
+    alter @v.xph{$c}.vpr_n[acmag] = 0
+    alter @i.xph{$c}.ipr_p[acmag] = 0.5
+    alter @i.xph{$c}.ipr_n[acmag] = 0.5
+    alter @i.xph{$c}.ipr_n[acphase] = $shift
+  end
+  set before = $curplot
+  ac dec 10 100 3g
+  strcmp same $curplot $before
+  if $same = 0
+    set failed
+  end
   let k = cos($shift*pi/180)
   foreach c 1 2
     let ix = -(i(v.xph{$c}.vpr_p) + k*i(v.xph{$c}.vpr_n))
     let ti = (1 - ix)/ix
-    let t = ({$plot_v}.tv{$shift}_{$c}*ti - 1)/({$plot_v}.tv{$shift}_{$c} + ti + 2)
+    let t = ({$plot_v}.tv_{$c}*ti - 1)/({$plot_v}.tv_{$c} + ti + 2)
     let tdb = db(t)
     let tph = 180/pi*cph(t)
     let fu = -1
@@ -143,17 +165,16 @@ foreach shift 180 0
       let fu_mhz = fu/1e6
       set fu_{$shift}_{$c} = "$&fu_mhz"
     end
+    alter @i.xph{$c}.ipr_p[acmag] = 0
+    alter @i.xph{$c}.ipr_n[acmag] = 0
   end
 end
-foreach c 1 2
-  alter @i.xph{$c}.ipr_p[acmag] = 0
-end
 
-* booster loops of the outp side, nmos (n) and pmos (p) cascode
+* booster loops: nmos (n) and pmos (p) cascode of the outp (p) and outn (n) side
 * one loop at a time, because they couple through the cascode stack
-foreach b n p
+foreach b np nn pp pn
   foreach c 1 2
-    alter @v.xph{$c}.vpr_b{$b}[acmag] = 1
+    alter @v.xph{$c}.vpr_{$b}[acmag] = 1
   end
   set before = $curplot
   ac dec 10 100 3g
@@ -162,13 +183,13 @@ foreach b n p
     set failed
   end
   foreach c 1 2
-    let tv{$c} = -v(xph{$c}.g{$b}p_b)/v(xph{$c}.g{$b}p_c)
+    let tv_{$c} = -v(xph{$c}.g{$b}_b)/v(xph{$c}.g{$b}_c)
   end
   set plot_v = $curplot
 
   foreach c 1 2
-    alter @v.xph{$c}.vpr_b{$b}[acmag] = 0
-    alter @i.xph{$c}.ipr_b{$b}[acmag] = 1
+    alter @v.xph{$c}.vpr_{$b}[acmag] = 0
+    alter @i.xph{$c}.ipr_{$b}[acmag] = 1
   end
   set before = $curplot
   ac dec 10 100 3g
@@ -177,9 +198,9 @@ foreach b n p
     set failed
   end
   foreach c 1 2
-    let ix = -i(v.xph{$c}.vpr_b{$b})
+    let ix = -i(v.xph{$c}.vpr_{$b})
     let ti = (1 - ix)/ix
-    let t = ({$plot_v}.tv{$c}*ti - 1)/({$plot_v}.tv{$c} + ti + 2)
+    let t = ({$plot_v}.tv_{$c}*ti - 1)/({$plot_v}.tv_{$c} + ti + 2)
     let tdb = db(t)
     let tph = 180/pi*cph(t)
     let fu = -1
@@ -192,42 +213,9 @@ foreach b n p
       set failed
     else
       let pm = 180 + ph
-      set pm_b{$b}_{$c} = "$&pm"
+      set pm_{$b}_{$c} = "$&pm"
     end
-    alter @i.xph{$c}.ipr_b{$b}[acmag] = 0
-  end
-end
-
-* the stages are unpowered for the gain runs to cut the operating point iterations. the gain
-* bench stays powered throughout, because unpowered it leaves the op unable to converge.
-foreach c 1 2
-  foreach source vavdd vvcm vsig vp1 vp1b vp2 vp2b
-    alter @v.xph{$c}.{$source}[dc] = 0
-  end
-  alter @i.xph{$c}.ibias[dc] = 0
-end
-
-* open-loop gain at -1.6, 0 and +1.6 V differential output
-* an output that cannot reach its level opens the servo loop and reads as low gain
-foreach level lo mid hi
-  strcmp is_lo $level lo
-  strcmp is_hi $level hi
-  let target = 0
-  if $is_lo = 0
-    let target = -1.6
-  end
-  if $is_hi = 0
-    let target = 1.6
-  end
-  alter @vgtarget[dc] = $&target
-  set before = $curplot
-  ac lin 1 1 1
-  strcmp same $curplot $before
-  if $same = 0
-    set failed
-  else
-    let g = db((v(goutp) - v(goutn))/(v(gxp) - v(gxn)))
-    set g_{$level} = "$&g"
+    alter @i.xph{$c}.ipr_{$b}[acmag] = 0
   end
 end
 
@@ -237,22 +225,28 @@ if $?failed
 end
 
 * worst margins
-compose pm_all values $pm_180_1 $pm_180_2 $pm_bn_1 $pm_bn_2 $pm_bp_1 $pm_bp_2
+compose pm_all values $pm_180_1 $pm_180_2 $pm_np_1 $pm_np_2 $pm_nn_1 $pm_nn_2 $pm_pp_1 $pm_pp_2 $pm_pn_1 $pm_pn_2
 compose pm_cm values $pm_0_1 $pm_0_2
-compose pm_b values $pm_bn_1 $pm_bn_2 $pm_bp_1 $pm_bp_2
+compose pm_b values $pm_np_1 $pm_np_2 $pm_nn_1 $pm_nn_2 $pm_pp_1 $pm_pp_2 $pm_pn_1 $pm_pn_2
 let pm_ota = vecmin(pm_all)
 let pm_cmfb = vecmin(pm_cm)
 let pm_booster = vecmin(pm_b)
 
 echo "ota_pm_deg = $&pm_ota"
 echo "cmfb_pm_deg = $&pm_cmfb"
-echo "gain_low_db = $g_lo"
-echo "gain_high_db = $g_hi"
 echo "pm_phase1_deg = $pm_180_1"
 echo "pm_phase2_deg = $pm_180_2"
+echo "ugf_phase1_mhz = $fu_180_1"
 echo "ugf_phase2_mhz = $fu_180_2"
-echo "gain_mid_db = $g_mid"
 echo "pm_booster_deg = $&pm_booster"
+compose pm_np values $pm_np_1 $pm_np_2
+compose pm_nn values $pm_nn_1 $pm_nn_2
+compose pm_pp values $pm_pp_1 $pm_pp_2
+compose pm_pn values $pm_pn_1 $pm_pn_2
+foreach b np nn pp pn
+  let pm_worst = vecmin(pm_{$b})
+  echo "pm_booster_{$b}_deg = $&pm_worst"
+end
 echo "pm_cmfb_phase1_deg = $pm_0_1"
 echo "pm_cmfb_phase2_deg = $pm_0_2"
 .endc

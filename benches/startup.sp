@@ -1,13 +1,13 @@
-loicds start-up from zero supplies, and from x, the booster outputs and the cmfb node at either rail
+loicds start-up from zero supplies, with x, the booster outputs and the cmfb node at either rail
 .include circuits/loicds.spice
 .include benches/fixture.spice
 .include benches/static_controls.spice
 
-* three runs with reset low and the clock running: the supplies ramp from zero over 0.4 us and
-* reset rises at 0.45 us; then twice with the supplies up, the nodes below clamped to avss or to
-* avdd through the operating point and let go at t = 0, and reset rising at 0.3 us. each hold
-* ends on the clk rise at 2 us
-.param trst=0.45u ramp=0.4u clamp_low=0 clamp_high=0
+* two runs with reset low and the clock running. the supplies ramp from zero over 0.4 us while
+* x, the booster outputs and the cmfb node are clamped to avss, and in the second run to avdd,
+* which they follow up the ramp. the clamps let go at 0.42 us, once the supplies are up, and reset
+* rises at 0.45 us. each hold ends on the clk rise at 2 us
+.param trst=0.45u ramp=0.4u release=0.42u clamp_low=1 clamp_high=0
 
 vinp sinp 0 pwl(0 0 {ramp} {vdd/2+0.05})
 vinn sinn 0 pwl(0 0 {ramp} {vdd/2-0.05})
@@ -15,8 +15,8 @@ vinn sinn 0 pwl(0 0 {ramp} {vdd/2-0.05})
 * rail clamps
 * kit switches, which let go within 1 ns; the booster outputs and the cmfb node sit on high
 * impedance, and x has no dc path of its own
-vclamp_n clamp_n_source 0 pwl(0 {clamp_low*vdd} 1n 0)
-vclamp_p clamp_p_source 0 pwl(0 {vdd - clamp_high*vdd} 1n {vdd})
+vclamp_n clamp_n_source 0 pwl(0 {clamp_low*vdd} {release} {clamp_low*vdd} {release+1n} 0)
+vclamp_p clamp_p_source 0 pwl(0 {vdd - clamp_high*vdd} {release} {vdd - clamp_high*vdd} {release+1n} {vdd})
 rclamp_n clamp_n_source clamp_n 100
 rclamp_p clamp_p_source clamp_p 100
 xclamp_n1 xdut.xcore.xp clamp_n avss avss sg13_hv_nmos w=2u l=0.45u ng=1
@@ -35,20 +35,16 @@ xclamp_p6 xdut.xcore.xota_gpp clamp_p avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1
 xclamp_p7 xdut.xcore.xota_gpn clamp_p avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1
 
 .save v(adcp) v(adcn) v(xdut.xcore.xp) v(xdut.xcore.xn)
-.tran 1n 4.15u
+* a 10 ns maximum step, because the 1 ns print step would otherwise cap the steps between clock
+* edges
+.tran 1n 4.15u 0 10n
 
 * x is read at the end of each phase 2 and the output 100 ns later, once the adc holds it
 .control
 let count = 8
 let runs = 0
-while runs < 3
+while runs < 2
   if runs = 1
-    alterparam ramp = 0
-    alterparam trst = 0.3u
-    alterparam clamp_low = 1
-    reset
-  end
-  if runs = 2
     alterparam clamp_low = 0
     alterparam clamp_high = 1
     reset
@@ -75,17 +71,13 @@ end
 setplot new
 let index = vector(8)
 let sample_us = (index + 1) * 0.5
-let ramp_reset_us = 0 * index + 0.45
-let rail_reset_us = 0 * index + 0.3
-let ramp_out = tran1.output
-let ramp_xp = tran1.x_p
-let ramp_xn = tran1.x_n
-let low_out = tran2.output
-let low_xp = tran2.x_p
-let low_xn = tran2.x_n
-let high_out = tran3.output
-let high_xp = tran3.x_p
-let high_xn = tran3.x_n
-wrdata startup.dat sample_us ramp_reset_us ramp_out ramp_xp ramp_xn rail_reset_us low_out low_xp low_xn high_out high_xp high_xn
+let reset_us = 0 * index + 0.45
+let low_out = tran1.output
+let low_xp = tran1.x_p
+let low_xn = tran1.x_n
+let high_out = tran2.output
+let high_xp = tran2.x_p
+let high_xn = tran2.x_n
+wrdata startup.dat sample_us reset_us low_out low_xp low_xn high_out high_xp high_xn
 .endc
 .end

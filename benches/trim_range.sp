@@ -3,14 +3,14 @@ loicds trim runs with known input offsets near both ends of the range
 .include benches/fixture.spice
 .include benches/controller.spice
 
-* the inputs carry +7.5 mV of differential offset for the first run and -7.5 mV for the second.
-* trim_start rises at 1.05 us, so the first run launches at 2.5 us and ends at 9.0 us. the inputs
-* swap in the phase 1 after it. trim_start falls at 8.05 us, inside the first run, and rises again
-* at 8.55 us, which the controller ignores until the run ends: its synchroniser passes the rise
-* on at the 9.5 us clk rise, after the run, and the second run launches at 10.0 us and ends at
-* 16.5 us. the residual of each run is the input-referred output with its kept code, read at
-* the end of the next phase 2
-.param trst=300n ramp=200n offset=7.5m load_code=0
+* the inputs carry +8.0 mV of differential offset for the first run and -8.0 mV for the second,
+* the ends of the range that the trim must cover. trim_start rises at 1.05 us, so the first run
+* launches at 2.5 us and ends at 9.0 us. the inputs swap in the phase 1 after it. trim_start
+* falls at 8.05 us, inside the first run, and rises again at 8.55 us, which the controller
+* ignores until the run ends: its synchroniser passes the rise on at the 9.5 us clk rise, after
+* the run, and the second run launches at 10.0 us and ends at 16.5 us. the residual of each run
+* is the input-referred output with its kept code, read at the end of the next phase 2
+.param trst=300n ramp=200n offset=8.0m load_code=0
 .csparam half_logic={vdd_logic/2}
 .csparam applied_mv={offset*1e3}
 vinp sinp 0 pwl(0 0 {ramp} {vdd/2+offset/2} 9.51u {vdd/2+offset/2} 9.52u {vdd/2-offset/2})
@@ -23,13 +23,15 @@ vload trim_load_source 0 0
 .options reltol=3e-4
 
 .save v(outp) v(outn) v(trim_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-.tran 1n 17u
+* a 10 ns maximum step, because the 1 ns print step would otherwise cap the steps between clock
+* edges
+.tran 1n 17u 0 10n
 
 .control
 run
 let vout_diff = v(outp) - v(outn)
 
-* first run, inputs at +7.5 mV
+* first run, inputs at +8.0 mV
 meas tran high_out find vout_diff at=9.499u
 meas tran high_early find v(trim_done) at=8.9u
 meas tran high_done find v(trim_done) at=9.4u
@@ -42,7 +44,7 @@ meas tran high_bit5 find v(code5) at=9.4u
 meas tran high_bit6 find v(code6) at=9.4u
 let high_code = (high_bit0 gt half_logic) + 2*(high_bit1 gt half_logic) + 4*(high_bit2 gt half_logic) + 8*(high_bit3 gt half_logic) + 16*(high_bit4 gt half_logic) + 32*(high_bit5 gt half_logic) - 64*(high_bit6 gt half_logic)
 
-* second run, inputs at -7.5 mV
+* second run, inputs at -8.0 mV
 meas tran low_running find v(trim_done) at=12u
 meas tran low_out find vout_diff at=16.999u
 meas tran low_early find v(trim_done) at=16.4u

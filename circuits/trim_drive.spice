@@ -4,10 +4,12 @@
 
 * plate reference
 * a copy of the ibias pin current into rppd, so vref holds over the supply range and moves only
-* with the sheet resistance. 5 uA into 58 kohm gives about 0.28 V at the plates, 0.15 mV per code
-* on 4 pF with the 2.17 fF unit, and 0.14 mV at ff_cold, where rppd is lowest. its cascode gates
-* are made here. on vcn, which moves 28 mV from 3.0 to 3.6 V, vref moved 0.85%, and the ota
-* kicked vcp by 0.6 V in the first phase 2 after a supply step, which lifted vref by 20%
+* with the sheet resistance. 5 uA into 83 kohm gives about 0.4 V at the plates, 0.23 mV per code
+* on 4 pF with the 2.17 fF unit, and 0.22 mV at ff_cold, where rppd is lowest. each search then
+* reaches past 13 mV, the 8 mV of the range and three times the largest comparator offset of the
+* mismatch run (1.7 mV input-referred) beyond it. its cascode gates are made here. on vcn,
+* which moves 28 mV from 3.0 to 3.6 V, vref moved 0.85%, and the ota kicked vcp by 0.6 V in the
+* first phase 2 after a supply step, which lifted vref by 20%
 * sink at the density of the bias input diode, 1 uA/um, so the copy is 5 uA at every corner
 xn_sink sink_mid vbn avss avss sg13_hv_nmos w=5u l=1u ng=1
 * the cascode holds the sink's drain near 0.6 V, close to the input diode's 0.74 V
@@ -27,8 +29,8 @@ xp_nmos_leg cascode_gate pmos_gate avdd avdd sg13_hv_pmos w=1u l=4u ng=1
 xn_gate_top cascode_gate cascode_gate gate_low avss sg13_hv_nmos w=4u l=1u ng=1
 xn_gate_bottom gate_low gate_low avss avss sg13_hv_nmos w=4u l=1u ng=1
 * two equal halves, so the tap gives bit 0 half of vref
-xr_high vref half avss rppd w=0.5u l=56u
-xr_low half avss avss rppd w=0.5u l=56u
+xr_high vref half avss rppd w=0.5u l=80u
+xr_low half avss avss rppd w=0.5u l=80u
 * each plate edge draws about 70 fC, a dip of 14 mV on 5 pF that recovers with 290 ns. the dummy
 * plates keep the charge the same for every code, so the dip only scales every step alike
 xc_vref vref avss cap_cmim w=57.7u l=57.7u

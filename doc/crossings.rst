@@ -82,7 +82,20 @@ Every clock row held at every crossing: non-overlap 5.33 ns or more, advance 3.2
 edges 0.38 ns or less, strobe lead 6.66 ns or more, and the start-up hold right. The control
 shifter's delay was 2.55 ns or less.
 
-The stability deck at ss_cold_high had not finished when signoff stopped it after 30 minutes;
-its AC runs use the Sparse solver, which at -40 C was slow before (``doc/failures.rst``), but at
-ss_cold with AVDD 3.0 V the same deck finishes in under a minute. The case stands in
-``signoff/pending`` as ``crossing_stability_ss_cold_high``.
+The stability deck at ss_cold_high had not finished when signoff stopped it after 30 minutes.
+Its operating point came from ngspice's transient fallback, which the stability bench now
+fails on (``doc/failures.rst``, stability operating point at ss_cold).
+
+Stability with the drawn core's wiring
+--------------------------------------
+
+The stability bench was run again at the crossings once it carried the capacitors of the core's
+extraction (``signoff sim crossings/crossings.toml stability``, 2026-12-25, in a copy of the
+working tree). Before the booster nets were kept in one channel of the layout, the OTA margin
+was 53.98 deg at ss_cold_high, 60.52 at ff_hot_low, 60.91 at ss_bcs and 53.66 at ff_wcs, with
+CMFB margins of 81.44 to 82.93 deg. With the present layout it is 74.28 deg at ss_cold_high
+and 74.06 at ff_wcs, with CMFB margins of 80.38 and 80.78 deg. ff_hot_low and ss_bcs were not
+run again on the present layout. Every run ended in under two CPU minutes with its operating
+point found without the fallback, and the output common mode 17 to 22 mV from VCM. The gain,
+clocks, control shifter and trim benches were not run again at the crossings, and the trim
+figures above are from the plate reference before it was raised from 58 to 83 kohm.

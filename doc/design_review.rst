@@ -6,7 +6,8 @@ plan. Each finding below gives the failing case, its severity, the fix taken and
 or run that covers it. A second review of the plan added cases S1 to S4, and the review of the first whole stage at
 the typical corner added L1 to L8. The interleaved trim search, which changed the plan, was
 reviewed in the same way and added T1 to T4, and so was the start-up hold of 2a alone with the
-two-cycle wait, which added H1 to H3. Where a finding is not covered yet, the row says so.
+two-cycle wait, which added H1 to H3. The review of the stage with its core drawn and extracted
+added N1 to N6. Where a finding is not covered yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -264,3 +265,61 @@ two-cycle wait, which added H1 to H3. Where a finding is not covered yet, the ro
        generator (``doc/failures.rst``): trim deck with the code at 0 and an offset source in
        one OTA input at ss_cold, ss_hot and ff_cold, and the clocks bench with RST_N moved
        around a CLK rise at ss_cold. No bench of the project applies an OTA offset yet.
+   * - N1
+     - Both noise decks held X on 1e12 ohm to VCM and left the CMFB gate without a DC path, so
+       the OTA had no DC feedback and ngspice fell back to its transient operating point: the
+       outputs sat at 0.663 V and 0.941 V against VCM 1.65 V at tt and 105 C, and the estimate
+       read 76.8 uV.
+     - serious
+     - Each X is tied by 1e12 H to the output that closes its loop and the CMFB gate to a
+       common-mode servo through 1e12 H, as in the stability deck. ``scripts/noise.tcl`` prints
+       each deck's operating point and fails on a transient operating point, a failed gmin or
+       source stepping, or an output common mode more than 50 mV from VCM.
+     - ``noise`` bench at every corner; ``tests/test_noise.tcl``, with a kit deck whose
+       operating point really falls back (``tests/cases/noise_fallback.sp``), which must fail.
+   * - N2
+     - The noise and stability benches held the OTA, CMFB and CDS network as schematics without
+       the drawn wiring, and the stability deck's operating point at ss_cold came from the
+       transient fallback.
+     - serious
+     - The noise decks simulate the extracted core and read the phase-1 charge as the integral
+       of the current through C3's 1a switch, so the wiring of X and the input pair's gate are
+       counted. The stability bench (``scripts/stability.tcl``) adds every capacitor of the
+       core's extraction to its schematic loops and runs the OTA gain fixture in a deck of its
+       own, which ends the fallback at ss_cold. With those loads the booster of the outp side
+       fell to 54.5 degrees at ff_cold, from 48 fF between its folding nodes; the layout now
+       keeps every booster net in one channel (``doc/failures.rst``).
+     - ``noise`` and ``stability`` benches at every corner; ``tests/test_stability.tcl``;
+       crossings of the stability bench (``doc/crossings.rst``).
+   * - N3
+     - The search range was never tested against the comparator's offset: trim_range applied
+       7.5 mV and no bench printed the comparator offset that the searches see.
+     - moderate
+     - ``trim_range`` applies +8.0 and -8.0 mV. The trim bench prints ``comparator_mv``, half
+       the difference of the two searches' codes times the step, in every corner and sample.
+       The largest of a mismatch run was 1.66 mV, and three times that did not fit in the
+       1.6 mV that the searches left beyond 8 mV at ff_cold, so the plate reference was raised
+       from 58 to 79 kohm and each search now reaches past 13 mV at every corner
+       (``doc/verification.rst``).
+     - ``trim`` and ``trim_range`` benches; the logic bench around the model is not built yet.
+   * - N4
+     - The core's settling deck needed about 18 Newton iterations a time point on the shielded
+       extraction, and its three runs took 50 of the whole run's 272 CPU minutes.
+     - serious
+     - See ``doc/failures.rst`` (core settling deck slow on the shielded core). The whole run's
+       CPU time is tabled by bench in ``doc/verification.rst``.
+     - The last whole run's record.
+   * - N5
+     - The pending list and the README said that the drift was measured at tt only, though the
+       whole run at b2d7b57 had measured it at every corner.
+     - minor
+     - The row is gone from the pending list, and the README takes its figures from the last
+       whole run.
+     - ``signoff/pending``, README.
+   * - N6
+     - The trim moves a part whose own offset lies near a tie of the first trials one step away,
+       0.15 to 0.19 mV after trim at the corners and in 6 of 10 mismatch samples.
+     - minor
+     - No change to the search. The residual to expect, within one step of the kept code, is
+       to be stated in the datasheet and the trim procedure, which are not written yet.
+     - Not covered yet: the datasheet and trim procedure are pending.

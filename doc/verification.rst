@@ -12,8 +12,10 @@ The core (OTA, CMFB, CDS network and the trim capacitors on X) is drawn by ``lay
 and every whole-stage deck simulates its extraction (``make layout``): Magic's capacitance
 extraction with the fingers of each transistor merged back into one device by
 ``scripts/merge_fingers.tcl``, which keeps every wiring capacitance. Those figures are
-"extracted". The stability and noise benches hold the OTA, CMFB and CDS network as schematics,
-which carry no wire loads once the core is drawn, and the other blocks stay schematics.
+"extracted". The noise bench simulates the extracted core as well. The stability bench breaks
+its loops inside the core, where the extraction has no port, so it places the OTA, CMFB and CDS
+network as schematics and adds every capacitor of the core's extraction to them (see below).
+The other blocks stay schematics.
 ``signoff/core.toml`` holds the core alone: zero DRC errors in the kit's deck, an LVS match, and
 the row core_settling on its extraction through ``benches/core_settle.sp``. ``make rules`` runs
 the project's own measure of the kit's rules LU.b and the wide-metal spacings
@@ -86,17 +88,21 @@ Benches
        100 ohm, the ADC load, and the steps of the settle bench
      - ``error_pct`` as in the settle bench, and the coupling of each side
    * - noise
-     - .noise of the phase-1 and phase-2 networks at 105 C
-     - ``input_uvrms`` and its terms
+     - .noise of the phase-1 and phase-2 networks of the extracted core at 105 C
+     - ``input_uvrms``, its terms, and each deck's operating point
    * - trim
      - inputs at VCM, a whole run of the controller (13 cycles) from the CLK rise at 2.5 us,
        9.5 us in all
      - ``offset_mv`` after the run, ``untrimmed_mv`` from the first trial (code 0),
        ``step_mv`` of one code of the kept 7-bit code from the first search's second trial
-       (code +32 or -32) against its first, ``code`` kept, and ``range_low_mv`` and
-       ``range_high_mv``, -64 and +63 times the step
+       (code +32 or -32) against its first, ``code`` kept, ``range_low_mv`` and
+       ``range_high_mv``, -64 and +63 times the step, and ``comparator_mv``, the comparator's
+       input-referred offset as the two searches saw it: half the difference of the codes
+       that the polarity-low and polarity-high searches kept (``pol_low_code`` and
+       ``pol_high_code``, read from each search's last trial and its decision), times the step.
+       The run fails unless the kept code is their mean plus one
    * - trim_range
-     - +7.5 mV at the inputs for a whole run of the controller from 2.5 us, then -7.5 mV for a
+     - +8.0 mV at the inputs for a whole run of the controller from 2.5 us, then -8.0 mV for a
        second run launched right after the first ends, 17 us in all
      - ``high_code`` and ``low_code`` kept, the residual of each run read with its kept code,
        and ``residual_mv``, the worse of the two
@@ -107,8 +113,10 @@ Benches
      - ``cold_mv``, ``hot_mv``, ``drift_uv_per_k``, and ``supply_shift_mv``, the offset change
        from 3.0 to 3.6 V at that code
    * - stability
-     - loop-gain probes in both phases, the CMFB loop and each booster loop
-     - ``ota_pm_deg``, ``cmfb_pm_deg``, OTA gain at the ends of the swing
+     - loop-gain probes in both phases, the CMFB loop and each of the four booster loops,
+       with the extracted core's wiring; open-loop gain in a deck of its own
+     - ``ota_pm_deg``, ``cmfb_pm_deg``, ``pm_booster_deg`` and one per booster, OTA gain at
+       the ends of the swing, each stage's operating point
    * - startup
      - three runs with RST_N low and the clock running: the supplies ramp from zero; then,
        with the supplies up, X, the booster outputs and the CMFB node clamped to AVSS, and
@@ -132,50 +140,97 @@ Noise estimate
 --------------
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise
-figure is an estimate. ``scripts/noise.tcl`` holds the core in each phase with static switch
-levels and integrates .noise from 1 kHz to 1 GHz.
+figure is an estimate. ``scripts/noise.tcl`` holds the extracted core in each phase with static
+switch levels and integrates .noise from 1 kHz to 1 GHz. The bias stays a schematic. The unit
+counts of C1, C2, C3 and the trim plates are read from the schematic leaves, which are the
+layout's LVS reference, and the unit capacitance is simulated at the corner.
 
-- Phase 1: the charge that C1, C2 and the trim plates hold against X when 1a opens, referred
-  to the input through C1. It takes in the C1 and C2 switches and the OTA noise through the C3
-  loop. The input pair's gate (about 0.3 pF per side) is left out, which can lower the part of
-  the charge that follows X by 6% at most.
+- Phase 1: the charge on the whole X node when 1a opens, referred to the input through C1. In
+  the extraction X holds C1, C2, the trim plates, about 0.31 pF of wiring (0.23 pF of it to the
+  shield) and the input pair's gate (about 0.3 pF). The charge is read as the integral of the
+  current through C3's 1a switch, which is the only conducting path onto X in phase 1, so no
+  capacitance of X has to be listed. At tt the same deck gives 55.4 uV when the charge counts
+  C1, C2 and the trim plates alone, and 61.8 uV for the whole node. The charge of the C3 side of
+  that switch, summed over every extracted capacitor, agrees with the probe within 0.2%.
 - Phase 2: the output noise that the ADC samples, read across the ADC's 4 pF behind its hv
   switch (the fixture's load), divided by the gain. It takes in the input switch, the C2 switch
   and the OTA, band-limited by the load it drives, and the ADC switch's own noise as well.
 - Hold switch: kT of C3's 1a switch on C3 in series with C1, C2 and the trim plates, referred
-  through C1.
+  through C1. Counting the wiring and the gate as well would raise it by 0.5%.
 
-The phase-1 term lies below kT/(C1 + C2) referred through C1, because the charge on X can change
-only through C3 and its 1a switch: the noise of the C1 and C2 plate switches moves the voltage
-of X but not its charge. What reaches the charge is the noise of the OTA and of the 1a switch,
-fed back through C3 in a loop whose feedback factor of about 0.09 narrows its bandwidth.
+X and the CMFB gate have no DC path of their own. Each X is tied by 1e12 H to the output that
+closes its loop (XP to OUTN, XN to OUTP), and the CMFB gate by 1e12 H to a behavioural source
+at VBN plus the output common mode less VCM, which is where its switched capacitors hold it.
+Inductors and behavioural sources make no noise, and with 1e15 H in place of 1e12 H both phase
+terms agree to eight digits. The C3 switch nodes need no path, because a closed switch joins
+them to X in phase 1 and to VCM in phase 2. Each deck prints its operating point (outputs, X,
+CMFB gate), and the script fails when the log shows a failed gmin or source stepping or a
+transient operating point, or when the output common mode lies more than 50 mV from VCM.
+
+The noise of the C1 and C2 plate switches moves the voltage of X but not its charge, which can
+change only through C3 and its 1a switch, so in the schematic the phase-1 term lay below
+kT/(C1 + C2) referred through C1. On the drawn core it lies above it (61.8 against 57.1 uV at
+tt), because the wiring and the gate hold charge that follows X as well.
 
 The terms are summed as powers. Low-frequency OTA noise that CDS cancels is counted in both
-phases, so the estimate errs high. The unit capacitance is simulated at the corner and the unit
-counts are read from the netlist.
+phases, so the estimate errs high.
+
+Stability
+---------
+
+The stability bench is a command bench (``scripts/stability.tcl``). Its loops break inside the
+core, where the extraction has no port, so ``benches/stability.sp`` places the OTA as its five
+parts with the CMFB, CDS network and trim array as schematics, and the script adds every
+capacitor of the core's extraction between the stage nets that its two nets correspond to.
+Coupling capacitors between two core nets stay coupling capacitors. Those to AVSS and AVDD load
+to ground and to the supply, those to the trim plate lines go to AVSS because the plates sit on
+their drivers' outputs, and those to the core's inputs go to the input source. The drawn
+devices are not taken: transistors keep the junction areas that the kit's model computes from
+w, l and ng, and the capacitors keep their schematic values. The outputs also carry the stage's
+30 fF estimate of the wire beyond the core edge, and the comparator's input is not placed. An
+extracted net that no rule maps, a loop net missing from the extraction, a garbled capacitor
+line or a stage net that the hierarchy lacks stops the run. Each differential and common-mode
+loop is driven on both sides at once because the extracted wiring is not symmetric, and each of
+the four booster loops is measured. The OTA's open-loop gain at the ends of the swing comes from
+``benches/stability_gain.sp``, a deck of its own on the schematic OTA at 1 Hz, where wiring does
+not matter. Both logs must be free of ngspice's transient operating point and of failed
+stepping, and each stage's output common mode must lie within 50 mV of VCM.
 
 Simulator tolerance
 -------------------
 
 Transient benches run with ``method=gear reltol=1e-3 trtol=1`` and the KLU solver, and the
-fixture adds ``rshunt=1e12``.
-At the
-typical corner the 16 function samples at reltol 1e-3 agree with a run at ``reltol=1e-4`` within 2 uV (the largest output
-was 1.6 V), and the tighter tolerance takes about twice the CPU time. The stability and noise
-benches set ``reltol=1e-4`` in their own decks, because at 1e-3 ngspice accepted a false
-operating point of the phase-2 network at ss_cold.
+fixture adds ``rshunt=1e12``. At the typical corner the 16 function samples at reltol 1e-3 agree
+with a run at ``reltol=1e-4`` within 2 uV (the largest output was 1.6 V), and the tighter
+tolerance takes about twice the CPU time. The stability and noise benches set ``reltol=1e-4`` in
+their own decks, because at 1e-3 ngspice accepted a false operating point of the phase-2 network
+at ss_cold.
+
+Three decks tighten the tolerance for themselves, each after a run stopped on the time step
+collapse (``doc/failures.rst``): ``trim_range`` and ``core_settle`` use ``reltol=3e-4`` at every
+corner, and ``trim`` uses it at the 3.6 V corner (ff_cold) alone, where the run with the present
+plate reference stopped at 7.505 us and ran through at 3e-4 with 1.3 times the CPU time.
 
 The transient decks use the KLU linear solver (``klu`` in the sign-off options), and the
 fixture's ``rshunt=1e12`` gives the nodes that only off switches reach at t = 0 a DC path,
 without which KLU found the operating point at ss_cold singular. The noise and stability decks
 select Sparse in their own options: ngspice has no noise analysis with KLU, and the stability
-deck's AC runs did not end with it. With the default Sparse
-1.3 solver the matrix factorisation at -40 C took about 60 times as long per Newton iteration as
-at 27 C (doc/failures.rst, slow matrix factorisation). ``trtol=1`` (the default is 7) makes
-the truncation-error control take shorter steps through the clock edges; with it, four runs
-that had stopped on a diverged Newton iterate (function at tt and ss_cold, gain and settle at
-tt) ran through; the function bench at tt took 512 s with it (doc/failures.rst, time step
-collapse).
+deck's AC runs did not end with it. With the default Sparse 1.3 solver the matrix factorisation
+at -40 C took about 60 times as long per Newton iteration as at 27 C (``doc/failures.rst``, slow
+matrix factorisation). The core's settling deck selects Sparse too. With KLU, whose pivot order
+is chosen at the first time point and never tested again, about a quarter of its time points
+failed Newton after 100 iterations (``doc/failures.rst``, Newton failures of the core's settling
+deck). With Sparse a run takes under a minute, and its figure agrees with a run at
+``reltol=1e-4`` and a 0.1 ns maximum step.
+
+``trtol=1`` (the default is 7) was taken when four runs that had stopped on a diverged Newton
+iterate ran through with it. On the first 4 us of the trim bench at tt, ``trtol`` of 1, 2 and 4
+(and ``itl4`` of 10, 20 and 40) gave the same 9,791 accepted time points and 40,213 Newton
+iterations, so the truncation error does not set the time step of the whole stage. About 60% of
+the time points lie in the 20 ns after each clock edge, at steps of 10 to 30 ps, and a maximum
+step of 10 ns between the edges cut the trim bench by 5 to 18% in CPU time but stopped mismatch
+sample 3 on the time step collapse, so the trim and trim range benches keep the 1 ns print step
+as their maximum step.
 
 CPU time
 --------

@@ -164,26 +164,31 @@ if {[catch {
     foreach booster {np nn} sense {snp snn} out {gnp gnn} {
         set t bn${booster}
         mos ${t}_tail p 3.2 0.5 1 ${t}_tail vbp avdd
-        mos ${t}_sense p 10 0.5 1 ${t}_fold_s $sense ${t}_tail
-        mos ${t}_ref p 10 0.5 1 ${t}_fold_r vrefn ${t}_tail
-        mos ${t}_sink_s n 6 1 1 ${t}_fold_s vbn avss
-        mos ${t}_sink_r n 6 1 1 ${t}_fold_r vbn avss
+        mos ${t}_sense p 10 0.5 1 ${t}_fold_s $sense ${t}_tail s
+        mos ${t}_ref p 10 0.5 1 ${t}_fold_r vrefn ${t}_tail s
+        mos ${t}_sink_s n 6 1 1 ${t}_fold_s vbn avss s
+        mos ${t}_sink_r n 6 1 1 ${t}_fold_r vbn avss s
         mos ${t}_cas_s n 3 0.5 1 $out vcn ${t}_fold_s
         mos ${t}_cas_r n 3 0.5 1 ${t}_mirror vcn ${t}_fold_r
         mos ${t}_load_s p 4 1 1 $out ${t}_mirror avdd
         mos ${t}_load_r p 4 1 1 ${t}_mirror ${t}_mirror avdd
     }
+
+    # in both kinds of booster the upper strap of each device is chosen so that every net inside
+    # the booster leaves the row on one side only and stays a short track in one channel. a net
+    # that leaves on both sides gets a trunk, and the long tracks to the trunks coupled the
+    # folding nodes by up to 48 fF and cost the booster loops about 20 degrees of phase margin
     foreach booster {pp pn} sense {spp spn} out {gpp gpn} {
         set t bp${booster}
         mos ${t}_tail n 6 1 1 ${t}_tail vbn avss
-        mos ${t}_sense n 10 0.5 1 ${t}_fold_s $sense ${t}_tail
-        mos ${t}_ref n 10 0.5 1 ${t}_fold_r vrefp ${t}_tail
-        mos ${t}_src_s p 4.8 0.5 1 ${t}_fold_s vbp avdd
-        mos ${t}_src_r p 4.8 0.5 1 ${t}_fold_r vbp avdd
+        mos ${t}_sense n 10 0.5 1 ${t}_fold_s $sense ${t}_tail s
+        mos ${t}_ref n 10 0.5 1 ${t}_fold_r vrefp ${t}_tail s
+        mos ${t}_src_s p 4.8 0.5 1 ${t}_fold_s vbp avdd s
+        mos ${t}_src_r p 4.8 0.5 1 ${t}_fold_r vbp avdd s
         mos ${t}_cas_s p 3 0.5 1 $out vcp ${t}_fold_s
         mos ${t}_cas_r p 3 0.5 1 ${t}_mirror vcp ${t}_fold_r
         mos ${t}_guard n 3 0.5 1 $out vguard ${t}_load
-        mos ${t}_load_s n 3 1 1 ${t}_load ${t}_mirror avss
+        mos ${t}_load_s n 3 1 1 ${t}_load ${t}_mirror avss s
         mos ${t}_load_r n 3 1 1 ${t}_mirror ${t}_mirror avss
     }
 

@@ -30,7 +30,42 @@ proc drift::supply_shift_mv {first_v first_mv second_v second_mv} {
     return [expr {double($first_mv) - $second_mv}]
 }
 
-# the tests source this file for the procedure above
+# Runs at a corner, each a name, temperature, supply and supply step. The run at the
+# corner's temperature steps AVDD across the supply range after its first reading when the
+# corner's supply is one end of the range, and that first reading then serves the drift too.
+# Otherwise the step is a run of its own from the low end, at the corner's temperature.
+proc drift::runs {corner_vdd corner_temperature} {
+    variable supply_low
+    variable supply_high
+    foreach value [list $corner_vdd $corner_temperature] {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "drift: the corner needs a supply and a temperature, got '$value'"
+        }
+    }
+    if {abs($corner_vdd - $supply_low) < 1e-6} {
+        set step [format %.6g [expr {$supply_high - $supply_low}]]
+    } elseif {abs($corner_vdd - $supply_high) < 1e-6} {
+        set step [format %.6g [expr {$supply_low - $supply_high}]]
+    } else {
+        set step {}
+    }
+    set runs {}
+    set stepped 0
+    foreach {name temperature} {cold -40 hot 105} {
+        if {$step ne "" && abs($temperature - $corner_temperature) < 1e-6} {
+            lappend runs [list $name $temperature $corner_vdd $step]
+            set stepped 1
+        } else {
+            lappend runs [list $name $temperature $corner_vdd 0]
+        }
+    }
+    if {!$stepped} {
+        lappend runs [list supply $corner_temperature $supply_low [format %.6g [expr {$supply_high - $supply_low}]]]
+    }
+    return $runs
+}
+
+# the tests source this file for the procedures above
 if {[file normalize [info script]] ne [file normalize $::argv0]} {
     return
 }
@@ -78,32 +113,11 @@ if {![string match "*\n.control\n*" "\n$rest"]} {
     fail "benches/drift.sp has no .control section"
 }
 
-# runs: name, temperature, supply, supply step
-# the run at the corner's temperature steps avdd across the supply range after its first
-# reading. it starts at the corner's supply when that is one end of the range, and is otherwise
-# a run of its own from the low end
-set low $drift::supply_low
-set high $drift::supply_high
-if {abs($corner_vdd - $low) < 1e-6} {
-    set step [format %.6g [expr {$high - $low}]]
-} elseif {abs($corner_vdd - $high) < 1e-6} {
-    set step [format %.6g [expr {$low - $high}]]
-} else {
-    set step {}
-}
-set runs {}
-set stepped {}
-foreach {name temperature} {cold -40 hot 105} {
-    if {$step ne "" && abs($temperature - $corner_temperature) < 1e-6} {
-        lappend runs [list $name $temperature $corner_vdd $step]
-        set stepped $name
-    } else {
-        lappend runs [list $name $temperature $corner_vdd 0]
+set runs [drift::runs $corner_vdd $corner_temperature]
+foreach run $runs {
+    if {[lindex $run 3] != 0} {
+        set stepped [lindex $run 0]
     }
-}
-if {$stepped eq ""} {
-    lappend runs [list supply $corner_temperature $low [format %.6g [expr {$high - $low}]]]
-    set stepped supply
 }
 
 set offsets {}

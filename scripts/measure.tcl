@@ -348,6 +348,117 @@ proc measure::stage_noise {temperature_c c1 c2 c3 trim phase1 phase2_output} {
     return [dict create phase1 $phase1 phase2 $phase2 hold $hold total $total]
 }
 
+# An ngspice log that shows a failed gmin or source stepping, or the transient
+# operating point that ngspice falls back to after them, is an error, because
+# the small-signal analyses that follow are linearised wherever it stopped.
+proc measure::check_operating_point {path} {
+    if {![file readable $path]} {
+        error "measure: no ngspice log $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {[string trim $text] eq ""} {
+        error "measure: the ngspice log $path is empty"
+    }
+    if {[regexp -nocase -line {^.*transient op.*$} $text line]} {
+        error "measure: ngspice fell back to a transient operating point in [file tail $path] ([string trim $line])"
+    }
+    if {[regexp -nocase -line {^.*(gmin|source) stepping failed.*$} $text line]} {
+        error "measure: ngspice reports '[string trim $line]' in [file tail $path]"
+    }
+}
+
+# Output common mode less VCM, in V, which must lie within the limit.
+proc measure::common_mode_offset {outp outn vcm limit} {
+    foreach value [list $outp $outn $vcm $limit] {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "measure: common mode needs numbers, got '$value'"
+        }
+    }
+    set offset [expr {0.5 * ($outp + $outn) - $vcm}]
+    if {abs($offset) > $limit} {
+        error [format "measure: the output common mode lies %.1f mV from vcm, more than %.1f mV" \
+            [expr {1e3 * $offset}] [expr {1e3 * $limit}]]
+    }
+    return $offset
+}
+
+# The netlist with the terminal on net `from` of every MOS between `from` and
+# `to` in subcircuit `cell` moved onto a new net `probe`, which a zero-volt
+# source v<probe> joins to `from`. Its current is then the current from `from`
+# into those transistors. Continuation lines are joined.
+proc measure::probe_switch {netlist cell from to probe} {
+    set lines {}
+    foreach line [split $netlist \n] {
+        set trimmed [string trimleft $line]
+        if {[string index $trimmed 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $trimmed 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set result {}
+    set inside 0
+    set found 0
+    set moved 0
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $fields 0]]
+        if {!$inside && $first eq ".subckt" && [string equal -nocase [lindex $fields 1] $cell]} {
+            set inside 1
+            incr found
+        } elseif {$inside && $first eq ".ends"} {
+            if {$moved == 0} {
+                error "measure: $cell has no transistor between $from and $to"
+            }
+            lappend result "v$probe $from $probe 0"
+            set inside 0
+        } elseif {$inside && $first ne "" && [string index $first 0] ne "*"} {
+            if {[lsearch -nocase -exact [lrange $fields 1 end] $probe] >= 0} {
+                error "measure: $cell already has a net $probe"
+            }
+            if {[string index $first 0] in {m x} && [llength $fields] >= 6
+                && [regexp -nocase {^sg13_\w*mos$} [lindex $fields 5]]} {
+                lassign [lrange $fields 1 3] drain gate source
+                if {[string equal -nocase $drain $from] && [string equal -nocase $source $to]} {
+                    lset fields 1 $probe
+                    incr moved
+                } elseif {[string equal -nocase $source $from] && [string equal -nocase $drain $to]} {
+                    lset fields 3 $probe
+                    incr moved
+                }
+                set line [join $fields]
+            }
+        }
+        lappend result $line
+    }
+    if {$found != 1} {
+        error "measure: the netlist holds $found $cell subcircuits, expected one"
+    }
+    if {$inside} {
+        error "measure: $cell has no .ends"
+    }
+    return [join $result \n]
+}
+
+# Deck lines that integrate the current of source `positive` less that of
+# `negative` onto a capacitance, so that the voltage of `node` is the charge
+# that they carried over that capacitance. None of them makes noise. The
+# inductor takes the dc leakage of the probed devices: on 1e12 ohm instead,
+# that leakage stopped the operating point of the stage's phase-1 deck.
+proc measure::charge_readout {node positive negative capacitance} {
+    if {![string is double -strict $capacitance] || $capacitance <= 0} {
+        error "measure: the readout needs a positive capacitance, got '$capacitance'"
+    }
+    return [list \
+        "f${node}_p 0 $node $positive 1" \
+        "f${node}_n $node 0 $negative 1" \
+        "c$node $node 0 $capacitance" \
+        "l$node $node 0 1e12"]
+}
+
 # Largest difference between two runs over the first samples of each of their
 # records, which are paired in order.
 proc measure::first_difference {first second count} {

@@ -1,12 +1,12 @@
 # input-referred noise estimate of the stage from .noise of each phase's network and kT/C
 #
-# phase 1: the charge frozen on x when 1a opens, as .noise of the charge that c1 and c2 hold
-# against x, which takes in the c1 and c2 switches and the ota noise through the c3 loop
+# phase 1: the charge frozen on x when 1a opens, as .noise of the charge on the whole x node
 # phase 2: the output noise that the adc samples, as .noise across the adc's 4 pF behind its hv
 # switch, the same load as the benches' fixture, with c2 in the loop; it takes in the input
 # switch and the ota, band-limited by the load that the ota drives in phase 2. the adc switch's
 # own noise is counted too, which errs high
-# hold switch: kT of c3's 1a switch on c3 in series with the rest of x (c1, c2 and the trim plates)
+# hold switch: kT of c3's 1a switch on c3 in series with the rest of x (c1, c2 and the trim plates;
+# the wiring and the gate would raise it by 0.5%)
 # every term is differential and referred to the input through c1
 
 source [file join [file dirname [info script]] measure.tcl]
@@ -29,14 +29,36 @@ proc run_ngspice {deck name} {
     }
 }
 
+# operating point of a phase deck, printed and held to vcm
+proc operating_point {name} {
+    set log [file join $::folder $name.log]
+    if {[catch {measure::check_operating_point $log} message]} {
+        fail $message
+    }
+    set text [read_text $log]
+    set values {}
+    foreach node {outp outn xp xn cmfb vcm} {
+        if {[catch {measure::printed_value $text ${node}_v} value]} {
+            fail "$name: $value"
+        }
+        dict set values $node $value
+        if {$node ne "vcm"} {
+            puts [format "%s_%s_v = %.4f" $name $node $value]
+        }
+    }
+    if {[catch {measure::common_mode_offset [dict get $values outp] [dict get $values outn] \
+            [dict get $values vcm] 0.05} message]} {
+        fail "$name: $message"
+    }
+}
+
 set header [require_env SIGNOFF_HEADER]
 set netlist_path [require_env SIGNOFF_NETLIST]
 set folder [require_env SIGNOFF_DIR]
 set temperature [require_env SIGNOFF_TEMP]
-set root [file normalize [file join [file dirname [info script]] ..]]
 
 set netlist [read_text $netlist_path]
-foreach cell {cds cds_side ota cmfb bias trim_array} {
+foreach cell {cds cds_side bias trim_array} {
     if {![regexp -nocase "\\.subckt\\s+$cell\\s" $netlist]} {
         fail "the netlist has no $cell subcircuit"
     }
@@ -51,6 +73,18 @@ if {[catch {measure::trim_units $netlist} result]} {
 }
 lassign $result trim_count trim_unit
 lassign $trim_unit trim_width trim_length
+
+# the extracted core with a current probe where c3's 1a switches meet x
+set probed $netlist
+foreach side {p n} {
+    if {[catch {measure::probe_switch $probed core x$side xcds_xside_${side}_c3t x${side}_switch} probed]} {
+        fail $probed
+    }
+}
+set probed_path [file join $folder core_probed.spice]
+set handle [open $probed_path w]
+puts $handle $probed
+close $handle
 
 # unit capacitance as the kit simulates it at this corner
 run_ngspice [join [list \
@@ -92,8 +126,7 @@ proc phase_deck {title phase1 output extra} {
         ".include $::header" \
         "* sparse, because ngspice has no noise analysis with klu" \
         ".options reltol=1e-4 sparse" \
-        ".include $::netlist_path" \
-        ".include $::root/circuits/core.spice" \
+        ".include $::probed_path" \
         "vavdd avdd 0 {vdd}" \
         "vavss avss 0 0" \
         "vvcm vcm 0 {vdd/2}" \
@@ -113,13 +146,23 @@ proc phase_deck {title phase1 output extra} {
         "xcore inp inn outp outn vcm vbn vbp vcn vcp vrefn vrefp vguard p1 p1b p1a p1ab p2 p2b p2a p2ab" \
         "+ trim_low trim_low trim_low trim_low trim_low trim_low trim_low" \
         "+ trim_low trim_low trim_low trim_low trim_low trim_low trim_low avdd avss core" \
-        "* dc paths for the floating x nodes; they set the operating point and make no noise" \
-        "rdc_p xcore.xp vcm 1e12 noisy=0" \
-        "rdc_n xcore.xn vcm 1e12 noisy=0" \
-        "rdc_q1 xcore.xcds.xside_p.c3t vcm 1e12 noisy=0" \
-        "rdc_q2 xcore.xcds.xside_n.c3t vcm 1e12 noisy=0" \
+        "* x and the cmfb gate have no dc path of their own. 1e12 h closes each loop at dc and is" \
+        "* open from 1 hz up, and the servo holds the cmfb gate where its switched caps would" \
+        "* (vcm - vbn below the output common mode). inductors and b sources make no noise" \
+        "ldc_p xcore.xp outn 1e12" \
+        "ldc_n xcore.xn outp 1e12" \
+        "bdc_cm cm_dc 0 v = v(vbn) + 0.5 * (v(outp) + v(outn)) - v(vcm)" \
+        "ldc_cm cm_dc xcore.cmfb 1e12" \
         $extra \
         ".control" \
+        "op" \
+        "let outp_v = v(outp)" \
+        "let outn_v = v(outn)" \
+        "let xp_v = v(xcore.xp)" \
+        "let xn_v = v(xcore.xn)" \
+        "let cmfb_v = v(xcore.cmfb)" \
+        "let vcm_v = v(vcm)" \
+        "print outp_v outn_v xp_v xn_v cmfb_v vcm_v" \
         "noise $output vinp dec 20 1k 1g" \
         "setplot noise1" \
         "wrdata [file join $::folder [string map {" " _} [lindex $title 0]]].dat onoise_spectrum" \
@@ -127,14 +170,14 @@ proc phase_deck {title phase1 output extra} {
         ".end"] \n]
 }
 
-# the trim plates rest on quiet lines through phase 1 and count with c1 and c2. the input pair's
-# gate, about 0.3 pF per side (180 by 0.5 um), is left out: it would add at most 6% to the part
-# of the charge that follows x
-set charge "bcharge charge 0 v = ([expr {$c1 + $c2 + $trim}] * (v(xcore.xp) - v(xcore.xn))"
-append charge " - $c1 * (v(xcore.xcds.xside_p.c1b) - v(xcore.xcds.xside_n.c1b))"
-append charge " - $c2 * (v(xcore.xcds.xside_p.c2b) - v(xcore.xcds.xside_n.c2b))) / $c1"
+# phase 1 reads the charge of the whole x node, which in the extraction holds c1, c2, the trim
+# plates, the wiring over its shield (0.31 pF per side) and the input pair's gate (about 0.3 pF).
+# it is the integral of the current through c3's 1a switch, the only conducting path onto x in
+# phase 1, so no capacitance of x has to be listed
+set charge [measure::charge_readout charge v.xcore.vxp_switch v.xcore.vxn_switch $c1]
+run_ngspice [phase_deck "phase1 noise" 1 "v(charge)" [join $charge \n]] phase1
+operating_point phase1
 
-run_ngspice [phase_deck "phase1 noise" 1 "v(charge)" $charge] phase1
 # the adc of the fixture: hv switch closed in phase 2 and a 4 pF mim per side
 set adc [join [list \
     "xadc_pn outp p2 adcp avss sg13_hv_nmos w=10u l=0.45u ng=2" \
@@ -144,6 +187,7 @@ set adc [join [list \
     "xadc_cp adcp avss cap_cmim w=51.5u l=51.5u" \
     "xadc_cn adcn avss cap_cmim w=51.5u l=51.5u"] \n]
 run_ngspice [phase_deck "phase2 noise" 0 "v(adcp,adcn)" $adc] phase2
+operating_point phase2
 
 proc integrated {name} {
     lassign [measure::read_columns [file join $::folder $name.dat] 2] frequencies densities

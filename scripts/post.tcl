@@ -4,12 +4,12 @@ source [file join [file dirname [info script]] measure.tcl]
 set full_scale 1.6
 set gain 4.0
 
-proc samples {bench} {
+proc samples {bench {vectors 0}} {
     if {![info exists ::env(SIGNOFF_DIR)]} {
         error "post: SIGNOFF_DIR is not set"
     }
     # wrdata in a plot without a scale writes index and value for each vector
-    set columns [measure::read_columns [file join $::env(SIGNOFF_DIR) $bench.dat]]
+    set columns [measure::read_columns [file join $::env(SIGNOFF_DIR) $bench.dat] [expr {2 * $vectors}]]
     set result {}
     foreach {index values} $columns {
         lappend result $values
@@ -61,24 +61,20 @@ proc report_coupling {} {
     report coupling_n_ff [dict get $coupling n]
 }
 
-# outputs within 1 mV and x within 5 mV of their final values, in every run, counted from the
-# rise of reset; the rail starts must differ in their first two samples, or the clamps did not hold.
-# the common mode of x is restored only through c3, about seven cycles a time constant, and may
-# still be moving at the end of the run: its approach is then extrapolated
+# outputs within 1 mV and x within 5 mV of their final values in both runs, counted from the
+# rise of reset; the two rail starts must differ in their first two samples, or the clamps did
+# not hold. the common mode of x is restored only through c3, about seven cycles a time
+# constant, and may still be moving at the end of the run: its approach is then extrapolated
 proc post_startup {} {
-    lassign [samples startup] times ramp_reset ramp_out ramp_xp ramp_xn rail_reset low_out low_xp low_xn high_out high_xp high_xn
-    set runs [list \
-        [lindex $ramp_reset 0] [list $ramp_out] [list $ramp_xp $ramp_xn] \
-        [lindex $rail_reset 0] [list $low_out $high_out] [list $low_xp $low_xn $high_xp $high_xn]]
+    lassign [samples startup 8] times resets low_out low_xp low_xn high_out high_xp high_xn
+    set reset [lindex $resets 0]
+    set after [lmap time $times {expr {$time - $reset}}]
     set worst 0.0
-    foreach {reset outputs xs} $runs {
-        set after [lmap time $times {expr {$time - $reset}}]
-        foreach values $outputs {
-            set worst [expr {max($worst, [measure::settle_time $after $values 1e-3])}]
-        }
-        foreach values $xs {
-            set worst [expr {max($worst, [measure::settle_time_extrapolated $after $values 5e-3])}]
-        }
+    foreach values [list $low_out $high_out] {
+        set worst [expr {max($worst, [measure::settle_time $after $values 1e-3])}]
+    }
+    foreach values [list $low_xp $low_xn $high_xp $high_xn] {
+        set worst [expr {max($worst, [measure::settle_time_extrapolated $after $values 5e-3])}]
     }
     report settle_us $worst
     report first_difference_v [measure::first_difference [list $low_out $low_xp $low_xn] [list $high_out $high_xp $high_xn] 2]

@@ -45,6 +45,33 @@ check::case supply_shift_garbled_offset_fails {
     check::errors {drift::supply_shift_mv 3.0 9.50 3.6 -nan} "*needs numbers*"
 }
 
+# runs at each corner: the run at the corner's temperature carries the supply step when the
+# corner's supply is an end of the range, so only a corner at neither end needs a third run
+
+check::case drift_runs_low_supply_hot {
+    check::same [drift::runs 3.0 105] {{cold -40 3.0 0} {hot 105 3.0 0.6}}
+}
+
+check::case drift_runs_low_supply_cold {
+    check::same [drift::runs 3.0 -40] {{cold -40 3.0 0.6} {hot 105 3.0 0}}
+}
+
+check::case drift_runs_high_supply_steps_down {
+    check::same [drift::runs 3.6 -40] {{cold -40 3.6 -0.6} {hot 105 3.6 0}}
+}
+
+check::case drift_runs_typical_adds_supply_run {
+    check::same [drift::runs 3.3 27] {{cold -40 3.3 0} {hot 105 3.3 0} {supply 27 3.0 0.6}}
+}
+
+check::case drift_runs_end_supply_at_room_adds_supply_run {
+    check::same [drift::runs 3.6 27] {{cold -40 3.6 0} {hot 105 3.6 0} {supply 27 3.0 0.6}}
+}
+
+check::case drift_runs_garbled_corner_fails {
+    check::errors {drift::runs 3.3 nan} "*needs a supply and a temperature*"
+}
+
 # values printed by ngspice
 
 check::case printed_value_read {

@@ -33,18 +33,26 @@ check::case post_unknown_bench_fails {
     check::errors {post_figure nobench $post_cases error_pct} "*no figures*"
 }
 
-# start-up: the rail starts settle 1.2 us after their reset at 0.3 us and the ramp start 1.05 us
-# after its reset at 0.45 us; in the second folder the ramp start settles last, 1.55 us after
-check::case post_startup_rail_start_worst {
-    check::near [post_figure startup $post_cases settle_us] 1.2 1e-9
+# start-up: the output of the low rail start settles 1.55 us after reset rises at 0.45 us and
+# that of the high start 0.55 us after it; the second folder swaps them, at 1.05 and 2.05 us
+check::case post_startup_low_start_worst {
+    check::near [post_figure startup $post_cases settle_us] 1.55 1e-9
 }
 
-check::case post_startup_ramp_start_worst {
-    check::near [post_figure startup [file join $root tests cases post_ramp_worst] settle_us] 1.55 1e-9
+check::case post_startup_high_start_worst {
+    check::near [post_figure startup [file join $root tests cases post_high_worst] settle_us] 2.05 1e-9
 }
 
 check::case post_startup_rail_starts_differ {
     check::near [post_figure startup $post_cases first_difference_v] 3.3 1e-9
+}
+
+check::case post_startup_rail_starts_differ_at_output {
+    check::near [post_figure startup [file join $root tests cases post_high_worst] first_difference_v] 0.41 1e-9
+}
+
+check::case post_startup_three_run_layout_fails {
+    check::errors {post_figure startup [file join $root tests cases post_three_runs] settle_us} "*24 columns, expected 16*"
 }
 
 check::case post_settle_coupling_from_netlist {
