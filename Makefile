@@ -1,6 +1,10 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 IVERILOG ?= iverilog
 
+# simulations at a time: the cores, at most four. a start-up run took 190 cpu seconds at a load
+# of two and 288 at a load of eleven, so a full machine spends much of its time on contention
+JOBS ?= $(shell cores=$$(nproc); echo $$(( cores < 4 ? cores : 4 )))
+
 .PHONY: all rtl gds layout rules test check signoff pending crossings clean
 
 all: rtl layout
@@ -42,7 +46,7 @@ check: test rules signoff pending
 signoff: rtl layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run -j $(JOBS) $$config || exit 1; \
 	done
 
 # each block's shortest bench at the crossings of the ranges, outside ci

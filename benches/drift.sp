@@ -20,8 +20,8 @@ vstart trim_start_source 0 0
 vload trim_load_source 0 pwl(0 0 1.05u 0 1.051u {vdd_logic})
 
 .save v(outp) v(outn)
-* no maximum step here, unlike the other whole-stage benches, because with one of 10 ns the
-* -40 C run at ff_cold stopped at 0.75 us with its time step collapsed
+* no maximum step beyond the 1 ns print step: with one of 10 ns the -40 C run at ff_cold stopped
+* at 0.75 us with its time step collapsed
 .tran 1n {supply_step == 0 ? 3u : 4.5u}
 
 .control

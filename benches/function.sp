@@ -46,9 +46,9 @@ vinn sinn 0 pwl(0 0 {ramp} {vdd/2-level(0)}
 + {change(15)} {vdd/2-level(14)} {change(15)+5n} {vdd/2-level(15)})
 
 .save v(outp) v(outn) v(sinp) v(sinn)
-* a 10 ns maximum step, because the 1 ns print step would otherwise cap the steps between clock
-* edges
-.tran 1n 10u 2.4u 10n
+* no maximum step beyond the 1 ns print step: with one of 10 ns the run at ff_cold stopped at
+* 3.754 us with its time step collapsed
+.tran 1n 10u 2.4u
 
 .control
 run

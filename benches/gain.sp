@@ -17,8 +17,8 @@ vinn sinn 0 pwl(0 0 {ramp} {pos_high_n} 3.05u {pos_high_n} 3.055u {neg_low_n} 4.
 + 5.05u {pos_low_n} 5.055u {neg_high_n} 5.55u {neg_high_n} 5.555u {pos_low_n} 6.05u {pos_low_n} 6.055u {neg_high_n})
 
 .save v(outp) v(outn)
-* no maximum step here, unlike the other whole-stage benches, because one of 10 ns moved the
-* alternating samples, which slew 3.2 V in each phase 2, by 20 uV at the output
+* no maximum step beyond the 1 ns print step: one of 10 ns moved the alternating samples, which
+* slew 3.2 V in each phase 2, by 20 uV at the output
 .tran 1n 6.6u 2.9u
 
 .control

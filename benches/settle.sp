@@ -15,8 +15,8 @@ vinp sinp 0 pwl(0 0 {ramp} {mid} 2.55u {mid} 2.555u {high} 5.05u {high} 5.055u {
 vinn sinn 0 pwl(0 0 {ramp} {mid} 2.55u {mid} 2.555u {low} 5.05u {low} 5.055u {mid} 5.55u {mid} 5.555u {high})
 
 .save v(outp) v(outn) v(goutp) v(goutn) v(gxp) v(gxn)
-* no maximum step here, unlike the other whole-stage benches, because with one of 10 ns the run
-* at ff_cold stopped at 4.5 us with its time step collapsed
+* no maximum step beyond the 1 ns print step: with one of 10 ns the run at ff_cold stopped at
+* 4.5 us with its time step collapsed
 .tran 1n 8.1u 2.4u
 
 .control

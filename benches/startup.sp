@@ -35,9 +35,9 @@ xclamp_p6 xdut.xcore.xota_gpp clamp_p avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1
 xclamp_p7 xdut.xcore.xota_gpn clamp_p avdd avdd sg13_hv_pmos w=4u l=0.4u ng=1
 
 .save v(adcp) v(adcn) v(xdut.xcore.xp) v(xdut.xcore.xn)
-* a 10 ns maximum step, because the 1 ns print step would otherwise cap the steps between clock
-* edges
-.tran 1n 4.15u 0 10n
+* no maximum step beyond the 1 ns print step: with one of 10 ns the first run at ss_cold stopped
+* at 4.02 us with its time step collapsed
+.tran 1n 4.15u
 
 * x is read at the end of each phase 2 and the output 100 ns later, once the adc holds it
 .control

@@ -12,7 +12,6 @@ loicds trim run of the controller with the inputs at vcm
 * at 8.25 and 8.75 us) give the code that each search kept, and so the comparator's offset
 .param trst=300n ramp=200n load_code=0
 .csparam half_logic={vdd_logic/2}
-.csparam high_supply={vdd > 3.45}
 vinp sinp 0 pwl(0 0 {ramp} {vdd/2})
 vinn sinn 0 pwl(0 0 {ramp} {vdd/2})
 vstart trim_start_source 0 pwl(0 0 1.05u 0 1.051u {vdd_logic})
@@ -22,9 +21,10 @@ vload trim_load_source 0 0
 .tran 1n 9.5u
 
 .control
-* reltol 3e-4 at the 3.6 V corner alone: at 1e-3 the run at ff_cold stopped on "timestep too
-* small" at 7.505 us, just after a trial launch, and ran through at 3e-4 at 1.3 times the cpu
-if high_supply
+* reltol 3e-4 at -40 c alone: at 1e-3 the runs at ff_cold and ss_cold stopped on "timestep too
+* small" just after a clk edge (7.505 and 3.507 us), and the one at ff_cold ran through at 3e-4
+* with 1.3 times the cpu
+if $temp < 0
   option reltol=3e-4
 end
 run

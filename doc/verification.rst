@@ -2,8 +2,9 @@ Verification
 ============
 
 Every bench is a plain ngspice deck in ``benches/`` (the noise estimate is a Tcl command bench,
-and the drift bench a Tcl command that runs its deck once per temperature),
-run by ``signoff`` at the corners of ``signoff/loicds.limits.toml``. The whole stage is simulated
+the stability bench a Tcl command that adds the core's extracted capacitors to its deck, and the
+drift bench a Tcl command that runs its deck once per temperature), run by ``signoff`` at the
+corners of ``signoff/loicds.limits.toml``. The whole stage is simulated
 with every analog block in transistors: bias, OTA, CMFB, CDS network, trim array and its
 drive, clock generator, level shifters and comparator. The trim controller runs in Icarus inside
 ngspice through d_cosim in the trim, trim range and drift benches.
@@ -109,7 +110,9 @@ Benches
    * - drift
      - code +63 loaded through TRIM_LOAD, at -40 and 105 C, each in its own ngspice
        process (``scripts/drift.tcl`` runs ``benches/drift.sp``), and at the corner's
-       temperature with AVDD stepped between 3.0 and 3.6 V inside one run
+       temperature with AVDD stepped between 3.0 and 3.6 V inside one run. Where the corner
+       sits at an end of both ranges, the run at its temperature carries the supply step, so
+       only tt needs a third run
      - ``cold_mv``, ``hot_mv``, ``drift_uv_per_k``, and ``supply_shift_mv``, the offset change
        from 3.0 to 3.6 V at that code
    * - stability
@@ -118,13 +121,13 @@ Benches
      - ``ota_pm_deg``, ``cmfb_pm_deg``, ``pm_booster_deg`` and one per booster, OTA gain at
        the ends of the swing, each stage's operating point
    * - startup
-     - three runs with RST_N low and the clock running: the supplies ramp from zero; then,
-       with the supplies up, X, the booster outputs and the CMFB node clamped to AVSS, and
-       to AVDD, through the operating point by kit switches that let go at t = 0. X and the
-       output are read once a cycle
+     - two runs with RST_N low and the clock running. The supplies ramp from zero over 0.4 us
+       while kit switches clamp X, the booster outputs and the CMFB node to AVSS, and in the
+       second run to AVDD, which they follow up the ramp. The clamps let go at 0.42 us, with
+       the supplies up, and RST_N rises at 0.45 us. X and the output are read once a cycle
      - ``settle_us``, time after RST_N rises until the outputs are within 1 mV and X within
-       5 mV of their final values in every run, and ``first_difference_v``, the largest
-       difference between the two rail starts over their first two samples
+       5 mV of their final values in both runs, and ``first_difference_v``, the largest
+       difference between the two runs over their first two samples
    * - power
      - full-scale input alternating every sample
      - ``supply_ma``, mean AVDD plus DVDD current over four cycles
@@ -208,8 +211,9 @@ at ss_cold.
 
 Three decks tighten the tolerance for themselves, each after a run stopped on the time step
 collapse (``doc/failures.rst``): ``trim_range`` and ``core_settle`` use ``reltol=3e-4`` at every
-corner, and ``trim`` uses it at the 3.6 V corner (ff_cold) alone, where the run with the present
-plate reference stopped at 7.505 us and ran through at 3e-4 with 1.3 times the CPU time.
+corner, and ``trim`` uses it at -40 C (ss_cold and ff_cold) alone, where the runs with the present
+plate reference stopped at 3.507 and 7.505 us, and the one at ff_cold ran through at 3e-4 with
+1.3 times the CPU time.
 
 The transient decks use the KLU linear solver (``klu`` in the sign-off options), and the
 fixture's ``rshunt=1e12`` gives the nodes that only off switches reach at t = 0 a DC path,
@@ -227,10 +231,11 @@ deck). With Sparse a run takes under a minute, and its figure agrees with a run 
 iterate ran through with it. On the first 4 us of the trim bench at tt, ``trtol`` of 1, 2 and 4
 (and ``itl4`` of 10, 20 and 40) gave the same 9,791 accepted time points and 40,213 Newton
 iterations, so the truncation error does not set the time step of the whole stage. About 60% of
-the time points lie in the 20 ns after each clock edge, at steps of 10 to 30 ps, and a maximum
-step of 10 ns between the edges cut the trim bench by 5 to 18% in CPU time but stopped mismatch
-sample 3 on the time step collapse, so the trim and trim range benches keep the 1 ns print step
-as their maximum step.
+the time points lie in the 20 ns after each clock edge, at steps of 10 to 30 ps. A maximum step
+of 10 ns between the edges stopped six runs of five benches on the time step collapse
+(``doc/failures.rst``, maximum time step of 10 ns), so only the power and trim range decks use
+it. It cut their Newton iterations at tt by 12 and 10% and moved their samples by 1 uV or less
+at the output. Every other deck keeps the 1 ns print step as its maximum step.
 
 CPU time
 --------

@@ -14,7 +14,7 @@ CLK, TRIM_START, TRIM_LOAD, TRIM_IN -> [ trim controller ] <- CMP_OUT ; TRIM[6:0
 
 ## Results
 
-The core (OTA, CMFB, CDS network and the trim capacitors on X) is drawn, and every whole-stage bench simulates its extraction: the function, gain, settle, trim, trim range, drift, start-up and power rows below are on the extracted core with the other blocks as schematics. The stability and noise rows hold the OTA, CMFB and CDS network as schematics, which carry no wire loads once the core is drawn, and the clock and control-shifter rows are schematics of their blocks. The first row is the core alone (`signoff/core.toml`), extracted. The model, the logic bench and the flow are not built. The tables are the `spec/table.md` files that the last whole run wrote, the core's row first; the status column of the whole-stage table says "schematic" for every row because that configuration is of kind models, so the last column, added here, says which netlist each row simulated.
+The core (OTA, CMFB, CDS network and the trim capacitors on X) is drawn, and every whole-stage bench simulates its extraction: the function, gain, settle, trim, trim range, drift, start-up, power and noise rows below are on the extracted core with the other blocks as schematics. The stability rows place the OTA, CMFB and CDS network as schematics, because their loops break inside the core, and load them with every capacitor of the core's extraction. The clock and control-shifter rows are schematics of their blocks. The first row is the core alone (`signoff/core.toml`), extracted. The model, the logic bench and the flow are not built. The tables are the `spec/table.md` files that the last whole run wrote, the core's row first; the status column of the whole-stage table says "schematic" for every row because that configuration is of kind models, so the last column, added here, says which netlist each row simulated.
 
 Run: commit da037e0, `bash .ci/run` in a fresh clone with an empty HOME, started 2026-12-25 05:10 UTC, wall time 63 minutes, 311 CPU minutes (18,635 s of user and system time, from `/usr/bin/time`) on 8 cores, last lines `SIGNOFF PASS core` and `SIGNOFF OPEN loicds`, with every failing item of the second on the pending list. Other runs shared the machine for part of it. That is over the 180 CPU minutes that a 2-core CI machine needs, and stands in the pending list as `cpu_budget`; `doc/verification.rst` tables the benches.
 
@@ -84,7 +84,7 @@ The project needs `signoff`, the sign-off command of this machine image, which j
 | `crossings/` | the configuration of the crossing corners for `make crossings` |
 | `benches/` | ngspice decks, the shared fixture and the controller's d_cosim wrapper |
 | `rtl/trim_ctrl.sv` | trim controller |
-| `scripts/` | in Tcl: the noise estimate and the drift run (command benches), the figures computed from bench samples, the finger merge of the extracted core and the layout rule script; `layout_png.py` (KLayout takes Python or Ruby) draws `doc/layout.png` |
+| `scripts/` | in Tcl: the noise estimate, the stability bench with the extraction's capacitors and the drift run (command benches), the figures computed from bench samples, the finger merge of the extracted core and the layout rule script; `layout_png.py` (KLayout takes Python or Ruby) draws `doc/layout.png` |
 | `tests/` | unit tests of the project's own measurements (`tclsh tests/run.tcl`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | verification notes with the CPU time of each bench, the design review, the failures met, the crossings record and a picture of the drawn core (`layout.png`) |
