@@ -1,11 +1,11 @@
 # helpers of the command benches: their environment from signoff and their input files
 #
 # a script sets command::name to the bench's name, which prefixes its messages, and imports
-# fail, require_env and read_text
+# fail, require_env, read_text and require_cells
 
 namespace eval command {
     variable name command
-    namespace export fail require_env read_text
+    namespace export fail require_env read_text require_cells
 }
 
 proc command::fail {message} {
@@ -29,4 +29,12 @@ proc command::read_text {path} {
     set text [read $handle]
     close $handle
     return $text
+}
+
+proc command::require_cells {netlist cells} {
+    foreach cell $cells {
+        if {![regexp -nocase "\\.subckt\\s+$cell\\s" $netlist]} {
+            fail "the netlist has no $cell subcircuit"
+        }
+    }
 }

@@ -80,11 +80,7 @@ set folder [require_env SIGNOFF_DIR]
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 set netlist [read_text $netlist_path]
-foreach cell {bias ota cmfb cds trim_array trim_drive clock_gen level_shifter control_shifter comparator} {
-    if {![regexp -nocase "\\.subckt\\s+$cell\\s" $netlist]} {
-        fail "the netlist has no $cell subcircuit"
-    }
-}
+require_cells $netlist {bias ota cmfb cds trim_array trim_drive clock_gen level_shifter control_shifter comparator}
 set vvp [file join $root build rtl trim_ctrl.vvp]
 if {![file readable $vvp]} {
     fail "the controller is not compiled ($vvp); run make rtl"

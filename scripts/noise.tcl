@@ -58,11 +58,7 @@ set folder [require_env SIGNOFF_DIR]
 set temperature [require_env SIGNOFF_TEMP]
 
 set netlist [read_text $netlist_path]
-foreach cell {cds cds_side bias trim_array} {
-    if {![regexp -nocase "\\.subckt\\s+$cell\\s" $netlist]} {
-        fail "the netlist has no $cell subcircuit"
-    }
-}
+require_cells $netlist {cds cds_side bias trim_array}
 if {[catch {measure::cds_units $netlist} result]} {
     fail $result
 }

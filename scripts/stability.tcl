@@ -274,11 +274,7 @@ set folder [require_env SIGNOFF_DIR]
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 set netlist [read_text $netlist_path]
-foreach cell {core bias ota_core ota_boost_n ota_boost_p cmfb cds cds_side trim_array} {
-    if {![regexp -nocase "\\.subckt\\s+$cell\\s" $netlist]} {
-        fail "the netlist has no $cell subcircuit"
-    }
-}
+require_cells $netlist {core bias ota_core ota_boost_n ota_boost_p cmfb cds cds_side trim_array}
 set template [read_text [file join $root benches stability.sp]]
 
 # wire loads
