@@ -299,16 +299,22 @@ added N1 to N6. Where a finding is not covered yet, the row says so.
        the difference of the two searches' codes times the step, in every corner and sample.
        The largest of a mismatch run was 1.66 mV, and three times that did not fit in the
        1.6 mV that the searches left beyond 8 mV at ff_cold, so the plate reference was raised
-       from 58 to 79 kohm and each search now reaches past 13 mV at every corner
-       (``doc/verification.rst``).
+       from 58 to 83 kohm. Each search now reaches 13.4 mV or more at every corner, 5.37 mV
+       beyond 8 mV at ff_cold against three times the 1.62 mV of the last mismatch run
+       (``doc/verification.rst``). A trimmed part now lies within 0.25 mV.
      - ``trim`` and ``trim_range`` benches; the logic bench around the model is not built yet.
    * - N4
      - The core's settling deck needed about 18 Newton iterations a time point on the shielded
        extraction, and its three runs took 50 of the whole run's 272 CPU minutes.
      - serious
-     - See ``doc/failures.rst`` (core settling deck slow on the shielded core). The whole run's
-       CPU time is tabled by bench in ``doc/verification.rst``.
-     - The last whole run's record.
+     - The cause is the KLU solver's pivot order, chosen at t = 0 and never tested again:
+       about a quarter of the time points failed Newton after 100 iterations. The deck selects
+       Sparse and its three runs take 1.5 CPU minutes, with figures within 0.0004 points of
+       before (``doc/failures.rst``). The start-up bench runs twice instead of three times, and
+       the power and trim range decks take a 10 ns maximum step. The whole run still took 194
+       CPU minutes against 180, and ``cpu_budget`` stays in the pending list with its attempts
+       (``runs/cpu_budget.md``).
+     - The whole run of commit 32baf26, tabled by bench in ``doc/verification.rst``.
    * - N5
      - The pending list and the README said that the drift was measured at tt only, though the
        whole run at b2d7b57 had measured it at every corner.

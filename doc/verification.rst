@@ -178,6 +178,21 @@ tt), because the wiring and the gate hold charge that follows X as well.
 The terms are summed as powers. Low-frequency OTA noise that CDS cancels is counted in both
 phases, so the estimate errs high.
 
+Trim range and the comparator offset
+------------------------------------
+
+Each search spans codes -64 to +62 in steps of two, so it finds an offset only while the stage's
+offset plus the comparator's own, referred to the input, stays inside that span. The step is
+smallest at ff_cold. In the whole run of commit 32baf26 it was 0.216 mV there, so each search
+reaches +13.37 and -13.80 mV, and leaves 5.37 mV beyond the specification's 8 mV on its
+shorter side. The largest ``comparator_mv`` of the mismatch run was 1.62 mV (sample 1; the
+others lie within 0.50 mV), and three times that is 4.85 mV, inside the 5.37 mV. With the plate
+reference of commit b2d7b57 (58 kohm, 0.155 mV a code at ff_cold) the searches left only
+1.61 mV beyond 8 mV, short of three times the 1.66 mV that the same sample gave with it
+(4.98 mV), so the reference resistor was raised to 83 kohm. The price is a coarser step: a trimmed part
+lies within one step of zero, 0.25 mV at most at ss_cold. The mismatch samples are drawn at tt,
+where the steps of the ten samples run from 0.217 to 0.250 mV; no sample was drawn at ff_cold.
+
 Stability
 ---------
 
@@ -240,17 +255,16 @@ at the output. Every other deck keeps the 1 ns print step as its maximum step.
 CPU time
 --------
 
-The whole ``make check`` of commit da037e0 (``bash .ci/run`` in a fresh clone with an empty HOME,
-8 cores) took 63 minutes of wall time and 311 CPU minutes (18,635 s of user and
-system time from ``/usr/bin/time``), over the 180 that a 2-core CI machine needs to finish in 120
-minutes. Other runs shared the machine for part of it, which on this machine has moved the CPU
-time of unchanged benches by up to 25% before. Each ngspice run uses one thread and ``signoff``
-ran eight at a time, so the share of each bench below is the sum of its runs' wall times, from
-the first file written in each run folder to the last; the shares add up to 307 minutes, and
-the unit tests, the layout, the controller's compile and ``signoff`` itself take the rest. The
-core's settling deck is slow on the shielded core (``doc/failures.rst``). The drift bench's
-four runs stopped at once in that run, because its cell list lacked the drawn core; the list
-was mended after the run and the bench checked at tt alone.
+The whole ``make check`` of commit 32baf26 (``bash .ci/run`` in a fresh clone with an empty
+HOME, 8 cores) took 49 minutes of wall time and 194 CPU minutes (11,657 s of user and system
+time from ``/usr/bin/time``), over the 180 that a 2-core CI machine needs to finish in 120
+minutes (``signoff/pending``, ``cpu_budget``, and ``runs/cpu_budget.md``). ``signoff`` ran four
+simulations at a time (``JOBS`` in the Makefile). Each ngspice run uses one thread, so the share
+of each bench below is the sum of its runs' wall times, from the first file written in each run
+folder to the last. The shares add up to 191 minutes, and the unit tests, the layout, the
+controller's compile and ``signoff`` itself take the rest. The CPU time of one run depends on
+what else the machine runs: the same start-up deck took 190 CPU seconds at a load of two and 288
+at a load of eleven, and the trim deck at tt 268 s alone and 309 to 326 s beside seven others.
 
 .. list-table::
    :header-rows: 1
@@ -262,51 +276,55 @@ was mended after the run and the bench checked at tt alone.
    * - loicds trim
      - 14
      - 9.5 us
-     - 82.4
-   * - core core_settle
-     - 3
-     - 8.1 us, the core alone
-     - 74.6
-   * - loicds startup
-     - 4
-     - three transients of 4.15 us
-     - 33.5
+     - 73.0
    * - loicds trim_range
      - 2
      - 17 us
-     - 31.4
+     - 23.2
    * - loicds function
      - 4
      - 10.0 us
-     - 24.1
+     - 19.0
    * - loicds settle
      - 4
      - 8.1 us and one ac point
-     - 22.6
+     - 18.4
+   * - loicds startup
+     - 4
+     - two transients of 4.15 us
+     - 16.5
+   * - loicds drift
+     - 4
+     - 3 us at -40 and 105 C, 4.5 us with the supply step; three runs at tt, two elsewhere
+     - 16.0
    * - loicds gain
      - 4
      - 6.6 us
-     - 16.6
-   * - loicds stability
-     - 4
-     - ac
-     - 9.4
+     - 12.4
    * - loicds clocks
      - 8
      - 3.1 us, clock generator and level shifters only
-     - 7.9
+     - 5.9
+   * - loicds stability
+     - 4
+     - ac
+     - 2.1
    * - loicds power
      - 1
      - 4.5 us
-     - 2.7
+     - 2.0
+   * - core core_settle
+     - 3
+     - 8.1 us, the core alone
+     - 1.5
    * - loicds faults
      - 1
      - the planted faults
-     - 1.2
+     - 0.9
    * - loicds noise
      - 4
      - .noise
-     - 0.4
+     - 0.2
    * - core faults
      - 1
      - the planted faults
@@ -315,7 +333,3 @@ was mended after the run and the bench checked at tt alone.
      - 8
      - 1.5 us, one shifter
      - 0.1
-   * - loicds drift
-     - 4
-     - 3 us at -40 and 105 C, 4.5 us with the supply step
-     - 0.0

@@ -16,26 +16,26 @@ CLK, TRIM_START, TRIM_LOAD, TRIM_IN -> [ trim controller ] <- CMP_OUT ; TRIM[6:0
 
 The core (OTA, CMFB, CDS network and the trim capacitors on X) is drawn, and every whole-stage bench simulates its extraction: the function, gain, settle, trim, trim range, drift, start-up, power and noise rows below are on the extracted core with the other blocks as schematics. The stability rows place the OTA, CMFB and CDS network as schematics, because their loops break inside the core, and load them with every capacitor of the core's extraction. The clock and control-shifter rows are schematics of their blocks. The first row is the core alone (`signoff/core.toml`), extracted. The model, the logic bench and the flow are not built. The tables are the `spec/table.md` files that the last whole run wrote, the core's row first; the status column of the whole-stage table says "schematic" for every row because that configuration is of kind models, so the last column, added here, says which netlist each row simulated.
 
-Run: commit da037e0, `bash .ci/run` in a fresh clone with an empty HOME, started 2026-12-25 05:10 UTC, wall time 63 minutes, 311 CPU minutes (18,635 s of user and system time, from `/usr/bin/time`) on 8 cores, last lines `SIGNOFF PASS core` and `SIGNOFF OPEN loicds`, with every failing item of the second on the pending list. Other runs shared the machine for part of it. That is over the 180 CPU minutes that a 2-core CI machine needs, and stands in the pending list as `cpu_budget`; `doc/verification.rst` tables the benches.
+Run: commit 32baf26, `bash .ci/run` in a fresh clone with an empty HOME, started 2026-12-25 19:54 UTC, wall time 49 minutes, 194 CPU minutes (11,657 s of user and system time, from `/usr/bin/time`) on 8 cores with `signoff` at four runs at a time, last lines `SIGNOFF PASS core` and `SIGNOFF OPEN loicds`, with every failing item of the second on the pending list. That is over the 180 CPU minutes that a 2-core CI machine needs, and stands in the pending list as `cpu_budget`; `doc/verification.rst` tables the benches. The one commit after it moves the cell-list check of the three command benches into one procedure; the unit tests and the noise, stability and drift benches at tt were run on it, not the whole run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Error of a 1.6 V differential output step of the core alone at the end of phase 2, 2 MS/s, with the ADC load | at most 0.05 | 0.0087506 | % | ss_hot | 0.0060003 | 0.0087506 | met on the extracted core | extracted core |
-| Sampled output against 4 x input, offset removed, typical corner | at most 0.5 | 0.003984 | % | tt | 0.003984 | 0.003984 | met on the schematic | extracted core, other blocks schematic |
-| Sampled output against 4 x input, offset removed | at most 0.5 | 0.0051488 | % | ff_cold | 0.0025602 | 0.0051488 | met on the schematic | extracted core, other blocks schematic |
-| Closed-loop gain error | at most 0.3 | 0.018281 | % | ss_hot | 0.0051875 | 0.018281 | met on the schematic | extracted core, other blocks schematic |
-| Error of a 1.6 V differential output step at the end of phase 2, 2 MS/s | at most 0.05 | 0.01175 | % | ss_hot | 0.0047501 | 0.01175 | met on the schematic | extracted core, other blocks schematic |
-| Input-referred noise over Nyquist at 105 C, estimate from .noise and kT/C | at most 100 | 76.84 | uV | tt temp=105 | 64.38 | 76.84 | met on the schematic | schematic |
-| Input-referred offset after a trim run at the corner | at most 0.4 | 0.16976 | mV | ss_hot | 0.15215 | 0.16976 | met on the schematic | extracted core, other blocks schematic |
-| Input-referred offset left after a trim run with known input offsets near both ends of the range, the worse of the two | at most 0.4 | 0.1459 | mV | ff_cold | 0.11613 | 0.1459 | met on the schematic | extracted core, other blocks schematic |
-| Input-referred offset after a trim run, mismatch samples | at most 0.4 | 0.1934 | mV | tt sample 7 | 0.00069756 | 0.1934 | met on the schematic | extracted core, other blocks schematic |
-| Input-referred offset before trim, printed | no limit | -0.0058378 | mV | tt | -0.0066231 | -0.0048094 | measured on the schematic (stretch) | extracted core, other blocks schematic |
-| Input-referred offset before trim, sigma of the mismatch samples | at most 3 | 0.0065539 | mV | tt, sigma of 10 samples | 0.0065539 | 0.0065539 | met on the schematic (stretch) | extracted core, other blocks schematic |
-| Offset drift at a fixed code, printed | no limit |  | uV/K |  |  |  | not measured (stretch) | extracted core, other blocks schematic |
-| OTA phase margin with its loads, worst loop and phase | at least 55 | 68.404 | deg | ff_cold | 68.404 | 71.862 | met on the schematic | schematic |
-| CMFB phase margin with its loads, worst phase | at least 50 | 86.593 | deg | ff_cold | 86.593 | 94.529 | met on the schematic | schematic |
-| Start-up from zero supplies until outputs and OTA inputs settle | at most 20 | 2.2 | us | tt | 2.2 | 2.2 | met on the schematic | extracted core, other blocks schematic |
-| Supply current, analog and logic, in operation | at most 1.4 | 0.79253 | mA | tt | 0.79253 | 0.79253 | met on the schematic | extracted core, other blocks schematic |
+| Error of a 1.6 V differential output step of the core alone at the end of phase 2, 2 MS/s, with the ADC load | at most 0.05 | 0.0086256 | % | ss_hot | 0.0047504 | 0.0086256 | met on the extracted core | extracted core |
+| Sampled output against 4 x input, offset removed, typical corner | at most 0.5 | 0.004093 | % | tt | 0.004093 | 0.004093 | met on the schematic | extracted core, other blocks schematic |
+| Sampled output against 4 x input, offset removed | at most 0.5 | 0.0051965 | % | ss_hot | 0.0034242 | 0.0051965 | met on the schematic | extracted core, other blocks schematic |
+| Closed-loop gain error | at most 0.3 | 0.010188 | % | ff_cold | 0.0054062 | 0.010188 | met on the schematic | extracted core, other blocks schematic |
+| Error of a 1.6 V differential output step at the end of phase 2, 2 MS/s | at most 0.05 | 0.012063 | % | ss_hot | 0.0040001 | 0.012063 | met on the schematic | extracted core, other blocks schematic |
+| Input-referred noise over Nyquist at 105 C, estimate from .noise and kT/C | at most 100 | 84.68 | uV | ff_cold temp=105 | 78.11 | 84.68 | met on the schematic | extracted core, bias schematic |
+| Input-referred offset after a trim run at the corner | at most 0.4 | 0.21995 | mV | ss_hot | 0.19522 | 0.21995 | met on the schematic | extracted core, other blocks schematic |
+| Input-referred offset left after a trim run with known input offsets near both ends of the range, the worse of the two | at most 0.4 | 0.24604 | mV | ss_cold | 0.16505 | 0.24604 | met on the schematic | extracted core, other blocks schematic |
+| Input-referred offset after a trim run, mismatch samples | at most 0.4 | 0.24213 | mV | tt sample 10 | 0.00049003 | 0.24213 | met on the schematic | extracted core, other blocks schematic |
+| Input-referred offset before trim, printed | no limit | -0.0050315 | mV | tt | -0.0054334 | -0.0038015 | measured on the schematic (stretch) | extracted core, other blocks schematic |
+| Input-referred offset before trim, sigma of the mismatch samples | at most 3 | 0.012166 | mV | tt, sigma of 10 samples | 0.012166 | 0.012166 | met on the schematic (stretch) | extracted core, other blocks schematic |
+| Offset drift at a fixed code, printed | no limit | -1.4741 | uV/K | tt | -1.4809 | -1.3856 | measured on the schematic (stretch) | extracted core, other blocks schematic |
+| OTA phase margin with its loads, worst loop and phase | at least 55 | 74.449 | deg | ff_cold | 74.449 | 76.927 | met on the schematic | OTA, CMFB and CDS schematics with the core's extracted capacitors |
+| CMFB phase margin with its loads, worst phase | at least 50 | 79.699 | deg | ff_cold | 79.699 | 81.681 | met on the schematic | OTA, CMFB and CDS schematics with the core's extracted capacitors |
+| Start-up from zero supplies until outputs and OTA inputs settle | at most 20 | 2.55 | us | tt | 2.55 | 2.55 | met on the schematic | extracted core, other blocks schematic |
+| Supply current, analog and logic, in operation | at most 1.4 | 0.79276 | mA | tt | 0.79276 | 0.79276 | met on the schematic | extracted core, other blocks schematic |
 | Settled model output against the transistors, % of full scale | at most 0.1 |  | % |  |  |  | not measured | not built |
 | THD at -1 dBFS, model | at most -75 |  | dBc |  |  |  | not measured (stretch) | not built |
 | Self-checking bench of the trim controller around the model | at most 0 |  |  |  |  |  | not measured | not built |
@@ -56,7 +56,7 @@ Run: commit da037e0, `bash .ci/run` in a fresh clone with an empty HOME, started
 | Delay of a trim or polarity line through its level shifter, AVDD 3.6 V with DVDD 1.08 V | at most 50 | 2.377 | ns | ss_cold temp=105 vdd=3.6 vdd_logic=1.08 | 1.242 | 2.377 | met on the schematic | schematic of the clock generator and shifters |
 | Delay of a trim or polarity line through its level shifter, AVDD 3.0 V with DVDD 1.32 V | at most 50 | 2.552 | ns | ss_cold temp=105 vdd=3.0 vdd_logic=1.32 | 1.333 | 2.552 | met on the schematic | schematic of the clock generator and shifters |
 
-Every transistor row is measured at every corner and in all ten mismatch samples. The trim keeps a code one 0.125 mV step from ideal where the stage's own offset lies near a tie of the first trials, inside the 0.4 mV limit with more than half of it to spare; `trim_range` brings +7.5 mV and -7.5 mV at the inputs back inside the limit at both ends of the supply and passive range. The crossings of the ranges outside the sign-off corners are recorded in `doc/crossings.rst`. The stretch row of offset drift is not measured in that run: the drift bench's cell list lacked the drawn core, so its decks stopped at once. The list was mended after the run, and the bench was run again at tt alone (`signoff sim signoff/loicds.toml drift --corner tt`, extracted core): -0.974 uV/K at code +63 (10.74 mV at -40 C, 10.60 mV at 105 C), and an offset change of -0.085 mV from AVDD 3.0 to 3.6 V. It is not yet measured at the other corners.
+Every transistor row is measured at every corner and in all ten mismatch samples. The trim keeps a code one step (0.22 to 0.25 mV) from ideal where the stage's own offset lies near a tie of the first trials, inside the 0.4 mV limit; `trim_range` brings +8.0 mV and -8.0 mV at the inputs back to 0.25 mV or less at both ends of the supply and passive range. The comparator offset that the two searches saw (`comparator_mv`) was 1.62 mV at most in the mismatch run, and each search reaches 13.4 mV or more at every corner, 8 mV plus over three times that. The crossings of the ranges outside the sign-off corners are recorded in `doc/crossings.rst`.
 
 ## Sign-off
 
@@ -69,7 +69,7 @@ The project needs `signoff`, the sign-off command of this machine image, which j
 | `make` | compiles the trim controller for ngspice's d_cosim, draws and extracts the core, and runs the function bench at the typical corner |
 | `make layout` | draws the core in Magic (`build/layout/core.gds`), extracts it and merges its transistor fingers (`build/extracted/core_merged.spice`) |
 | `make rules` | the project's measure of the kit's rules LU.b and the wide-metal spacings on the drawn core |
-| `make check` | the unit tests, the rule script, then `signoff run` on each configuration in `signoff/`, then the pending list |
+| `make check` | the unit tests, the rule script, then `signoff run` on each configuration in `signoff/`, at most four simulations at a time (`JOBS=N` sets another count), then the pending list |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.rst`) |
 | `signoff sim signoff/loicds.toml BENCH --corner tt` | one bench at one corner, while designing |
 
