@@ -141,9 +141,9 @@ added N1 to N6. Where a finding is not covered yet, the row says so.
      - The plate reference is AVDD/13, so at 3.0 V the range is -6.8 to +6.6 mV, short of
        +-8 mV.
      - serious
-     - The plate reference is a cascoded copy of the IBIAS pin current (5 uA) into 58 kohm of
-       rppd in the new block ``trim_drive``, outside the drawn core, with the latches, the line
-       drivers and the dummy plates. It moves with the sheet resistance only.
+     - The plate reference is a cascoded copy of the IBIAS pin current (5 uA) into rppd (58
+       kohm, 83 kohm since N3) in the new block ``trim_drive``, outside the drawn core, with the
+       latches, the line drivers and the dummy plates. It moves with the sheet resistance only.
      - ``trim`` bench prints ``range_low_mv`` and ``range_high_mv`` at every corner;
        ``drift`` bench prints ``supply_shift_mv``, the offset change from 3.0 to 3.6 V at code
        +63.
