@@ -2,17 +2,35 @@ namespace eval measure {
     namespace export *
 }
 
-# reading ngspice wrdata files
+# reading ngspice files
 
-# Returns the columns of a whitespace table as lists. Every row must hold the
-# same count of numbers, and an empty or unreadable file is an error.
-proc measure::read_columns {path {expected 0}} {
+# Text of a file, which must be readable; what names the kind of file in the error.
+proc measure::read_file {path what} {
     if {![file readable $path]} {
-        error "measure: no data file $path"
+        error "measure: no $what $path"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Value of a spice number, with or without its scale suffix.
+proc measure::spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {[regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} [string tolower $text] -> mantissa suffix]} {
+        if {$suffix eq ""} {
+            return [expr {double($mantissa)}]
+        }
+        return [expr {$mantissa * [dict get $scales $suffix]}]
+    }
+    error "measure: '$text' is not a number"
+}
+
+# Returns the columns of a whitespace table as lists. Every row must hold the
+# same count of numbers, and an empty or unreadable file is an error.
+proc measure::read_columns {path {expected 0}} {
+    set text [read_file $path "data file"]
 
     set columns {}
     set width 0
@@ -352,12 +370,7 @@ proc measure::stage_noise {temperature_c c1 c2 c3 trim phase1 phase2_output} {
 # operating point that ngspice falls back to after them, is an error, because
 # the small-signal analyses that follow are linearised wherever it stopped.
 proc measure::check_operating_point {path} {
-    if {![file readable $path]} {
-        error "measure: no ngspice log $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_file $path "ngspice log"]
     if {[string trim $text] eq ""} {
         error "measure: the ngspice log $path is empty"
     }

@@ -8,20 +8,9 @@
 #
 #   tclsh scripts/merge_fingers.tcl extracted.spice merged.spice
 
-namespace eval fingers {}
+source [file join [file dirname [info script]] measure.tcl]
 
-# value of a spice number with its scale suffix
-proc fingers::number {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    set lower [string tolower $text]
-    if {[regexp {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f|a)?$} $lower -> mantissa suffix]} {
-        if {$suffix eq ""} {
-            return [expr {double($mantissa)}]
-        }
-        return [expr {$mantissa * [dict get $scales $suffix]}]
-    }
-    error "merge: '$text' is not a number"
-}
+namespace eval fingers {}
 
 proc fingers::merge {text} {
     set order {}
@@ -41,7 +30,7 @@ proc fingers::merge {text} {
             if {$key eq "pre_layout"} {
                 continue
             }
-            dict set parameters $key [number $value]
+            dict set parameters $key [measure::spice_number $value]
         }
         foreach key {w l} {
             if {![dict exists $parameters $key]} {

@@ -44,18 +44,6 @@ namespace eval stability {
     }
 }
 
-# Value of a spice number, with or without its scale suffix.
-proc stability::number {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    if {[regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} [string tolower $text] -> mantissa suffix]} {
-        if {$suffix eq ""} {
-            return [expr {double($mantissa)}]
-        }
-        return [expr {$mantissa * [dict get $scales $suffix]}]
-    }
-    error "stability: '$text' is not a number"
-}
-
 # Lines of a netlist with continuations joined and comments dropped.
 proc stability::netlist_lines {text} {
     set lines {}
@@ -132,7 +120,7 @@ proc stability::parasitics {netlist cell} {
             error "stability: cannot read capacitor line '[join $fields]' of $cell"
         }
         lassign $fields name first second text
-        if {[catch {number $text} farad] || $farad <= 0} {
+        if {[catch {measure::spice_number $text} farad] || $farad <= 0} {
             error "stability: capacitor $name of $cell has the value '$text'"
         }
         if {$first eq $second} {

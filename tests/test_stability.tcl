@@ -44,10 +44,13 @@ check::case stability_missing_subcircuit_fails {
     check::errors {stability::parasitics [stability_case stability_core.spice] loicds} "*no loicds subcircuit*"
 }
 
-check::case stability_numbers_with_suffix {
-    check::near [stability::number 0.5f] 0.5e-15 1e-24
-    check::near [stability::number 1.2e-13] 1.2e-13 1e-24
-    check::near [stability::number 3MEG] 3e6 1e-6
+check::case spice_numbers_with_suffix {
+    check::near [measure::spice_number 0.5f] 0.5e-15 1e-24
+    check::near [measure::spice_number 1.2e-13] 1.2e-13 1e-24
+    check::near [measure::spice_number 3MEG] 3e6 1e-6
+    check::near [measure::spice_number 2m] 2e-3 1e-12
+    check::errors {measure::spice_number 3x} "*not a number*"
+    check::errors {measure::spice_number {}} "*not a number*"
 }
 
 # extracted nets on the stage
