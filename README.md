@@ -1,6 +1,6 @@
 # loicds
 
-loicds is a fully differential switched-capacitor amplifier with a gain of 4 in IHP SG13G2, made to drive the 4 pF sampling load of a 12-bit 2 MS/s SAR ADC from a 3.3 V analog supply. It amplifies ±0.4 V differential to ±1.6 V, with input-referred noise of 100 uVrms or less as its main figure. The gain stage is the capacitive-reset circuit of Johns and Martin (Switched-Capacitor Circuits, "SC gain circuits", capacitive-reset gain circuit), a form of correlated double sampling: the OTA offset is stored on the input and feedback capacitors in phase 1, so the output never resets between samples, and the virtual-ground switches open on the advanced phases 1a and 2a, which turns their charge injection into a fixed offset. A signed capacitor array on the OTA inputs removes that offset, set by a successive-approximation trim controller in SystemVerilog. The stage ships as a hard macro.
+loicds is a fully differential switched-capacitor amplifier with a gain of 4 in IHP SG13G2, made to drive the 4 pF sampling load of a 12-bit 2 MS/s SAR ADC from a 3.3 V analog supply. It amplifies ±0.4 V differential to ±1.6 V, with input-referred noise of 100 uVrms or less as its main figure. The gain stage is the capacitive-reset circuit of Johns and Martin (Switched-Capacitor Circuits, "SC gain circuits", capacitive-reset gain circuit), a form of correlated double sampling: the OTA offset is stored on the input and feedback capacitors in phase 1, so the output never resets between samples, and the virtual-ground switches open on the advanced phases 1a and 2a, which turns their charge injection into a fixed offset. A signed capacitor array on the OTA inputs removes that offset, set by a successive-approximation trim controller in SystemVerilog. The stage is to ship as a hard macro. Only the core is drawn so far; the other blocks and the top have no layout yet.
 
 ```
 INP,INN -> [ C1 ] -> X -> [ OTA ] -> OUTP,OUTN -> ADC (4 pF per side, phase 2)
