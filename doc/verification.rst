@@ -265,6 +265,10 @@ folder to the last. The shares add up to 191 minutes, and the unit tests, the la
 controller's compile and ``signoff`` itself take the rest. The CPU time of one run depends on
 what else the machine runs: the same start-up deck took 190 CPU seconds at a load of two and 288
 at a load of eleven, and the trim deck at tt 268 s alone and 309 to 326 s beside seven others.
+The whole run of commit 0c80436, on the same circuits and benches with the same figures, took 81
+minutes of wall time and 319 CPU minutes (19,121 s); its shares, in the last column and measured
+the same way, add up to 314 minutes, each bench of a minute or more at 1.5 to 1.8 times its share
+in the run of 32baf26. The cause of the difference was not looked into.
 
 .. list-table::
    :header-rows: 1
@@ -272,64 +276,80 @@ at a load of eleven, and the trim deck at tt 268 s alone and 309 to 326 s beside
    * - Configuration and bench
      - Runs
      - Simulated time of one run
-     - CPU minutes
+     - CPU minutes, 32baf26
+     - CPU minutes, 0c80436
    * - loicds trim
      - 14
      - 9.5 us
      - 73.0
+     - 120.0
    * - loicds trim_range
      - 2
      - 17 us
      - 23.2
+     - 36.3
    * - loicds function
      - 4
      - 10.0 us
      - 19.0
+     - 33.1
    * - loicds settle
      - 4
      - 8.1 us and one ac point
      - 18.4
+     - 28.9
    * - loicds startup
      - 4
      - two transients of 4.15 us
      - 16.5
+     - 28.0
    * - loicds drift
      - 4
      - 3 us at -40 and 105 C, 4.5 us with the supply step; three runs at tt, two elsewhere
      - 16.0
+     - 28.1
    * - loicds gain
      - 4
      - 6.6 us
      - 12.4
+     - 19.8
    * - loicds clocks
      - 8
      - 3.1 us, clock generator and level shifters only
      - 5.9
+     - 8.9
    * - loicds stability
      - 4
      - ac
      - 2.1
+     - 3.2
    * - loicds power
      - 1
      - 4.5 us
      - 2.0
+     - 3.2
    * - core core_settle
      - 3
      - 8.1 us, the core alone
      - 1.5
+     - 2.2
    * - loicds faults
      - 1
      - the planted faults
      - 0.9
+     - 1.5
    * - loicds noise
      - 4
      - .noise
      - 0.2
+     - 0.4
    * - core faults
      - 1
      - the planted faults
      - 0.1
+     - 0.1
    * - loicds control_shifter
      - 8
      - 1.5 us, one shifter
+     - 0.1
      - 0.1

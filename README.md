@@ -16,7 +16,7 @@ CLK, TRIM_START, TRIM_LOAD, TRIM_IN -> [ trim controller ] <- CMP_OUT ; TRIM[6:0
 
 The core (OTA, CMFB, CDS network and the trim capacitors on X) is drawn, and every whole-stage bench simulates its extraction: the function, gain, settle, trim, trim range, drift, start-up, power and noise rows below are on the extracted core with the other blocks as schematics. The stability rows place the OTA, CMFB and CDS network as schematics, because their loops break inside the core, and load them with every capacitor of the core's extraction. The clock and control-shifter rows are schematics of their blocks. The first row is the core alone (`signoff/core.toml`), extracted. The model, the logic bench and the flow are not built. The tables are the `spec/table.md` files that the last whole run wrote, the core's row first; the status column of the whole-stage table says "schematic" for every row because that configuration is of kind models, so the last column, added here, says which netlist each row simulated.
 
-Run: commit 32baf26, `bash .ci/run` in a fresh clone with an empty HOME, started 2026-12-25 19:54 UTC, wall time 49 minutes, 194 CPU minutes (11,657 s of user and system time, from `/usr/bin/time`) on 8 cores with `signoff` at four runs at a time, last lines `SIGNOFF PASS core` and `SIGNOFF OPEN loicds`, with every failing item of the second on the pending list. That is over the 180 CPU minutes that a 2-core CI machine needs, and stands in the pending list as `cpu_budget`; `doc/verification.rst` tables the benches. The one commit after it moves the cell-list check of the three command benches into one procedure; the unit tests and the noise, stability and drift benches at tt were run on it, not the whole run.
+Run: commit 0c80436, `bash .ci/run` in a fresh clone with an empty HOME, started 2026-12-26 05:17 UTC, wall time 81 minutes, 319 CPU minutes (19,121 s of user and system time, from `/usr/bin/time`) on 8 cores with `signoff` at four runs at a time, last lines `SIGNOFF PASS core` and `SIGNOFF OPEN loicds`, with every failing item of the second on the pending list. Every figure in the tables is the same as in the whole run of 32baf26, which took 49 minutes and 194 CPU minutes on the same circuits and benches; each bench of a minute or more took 1.5 to 1.8 times its CPU time of that run (`doc/verification.rst`), and the cause of the difference was not looked into. Both are over the 180 CPU minutes that a 2-core CI machine needs, which stands in the pending list as `cpu_budget`. The one commit after it changes documents alone and was not in a whole run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
